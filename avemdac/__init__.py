@@ -1,0 +1,1 @@
+"""avemdac product code: trim procedure, supply-rejection measurement and helpers."""
