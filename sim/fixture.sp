@@ -12,6 +12,10 @@
 * supply ramp for the fixture's own sources: 1 from the start unless ramped=1
 Vramp ramp 0 pwl(0 {1 - ramped} {tramp} 1)
 
+* the fixture's own gates run from a copy of VDD, so that the deck's VDD source
+* carries the stage's current alone
+Bbench vddb 0 v = v(vdd)
+
 * reference model: 25 ohm and 20 pF on each line
 Bcm_src vcm_src 0 v = 0.55 * v(ramp)
 Rcm vcm_src vcm 25
@@ -39,15 +43,15 @@ Vp1_src p1_src 0 pulse({vdd} 0 {46n - 50p} 100p 100p {tconv - 46n - 100p} {tconv
 Vp1e_src p1e_src 0 pulse({vdd} 0 {45n - 50p} 100p 100p {tconv - 45n - 100p} {tconv})
 Vp2_src p2_src 0 pulse(0 {vdd} {48n - 50p} 100p 100p {tamp - 100p} {tconv})
 Vp2e_src p2e_src 0 pulse(0 {vdd} {48n - 50p} 100p 100p {tamp - 1n - 100p} {tconv})
-xp1_a p1_a p1_src vdd 0 sg13g2_inv_1
-xp1_b p1 p1_a vdd 0 sg13g2_inv_4
-xp1e_a p1e_a p1e_src vdd 0 sg13g2_inv_1
-xp1e_b p1e p1e_a vdd 0 sg13g2_inv_4
-xp2_a p2_a p2_src vdd 0 sg13g2_inv_1
-xp2_b p2 p2_a vdd 0 sg13g2_inv_4
-xp2e_a p2e_a p2e_src vdd 0 sg13g2_inv_1
-xp2e_b p2e p2e_a vdd 0 sg13g2_inv_4
-xp2_c p2b p2 vdd 0 sg13g2_inv_4
+xp1_a p1_a p1_src vddb 0 sg13g2_inv_1
+xp1_b p1 p1_a vddb 0 sg13g2_inv_4
+xp1e_a p1e_a p1e_src vddb 0 sg13g2_inv_1
+xp1e_b p1e p1e_a vddb 0 sg13g2_inv_4
+xp2_a p2_a p2_src vddb 0 sg13g2_inv_1
+xp2_b p2 p2_a vddb 0 sg13g2_inv_4
+xp2e_a p2e_a p2e_src vddb 0 sg13g2_inv_1
+xp2e_b p2e p2e_a vddb 0 sg13g2_inv_4
+xp2_c p2b p2 vddb 0 sg13g2_inv_4
 
 * trim code as static levels through kit inverters
 Vtrim0_src trim0_src 0 {vdd * (1 - (floor(code / 1) - 2 * floor(code / 2)))}
@@ -56,26 +60,31 @@ Vtrim2_src trim2_src 0 {vdd * (1 - (floor(code / 4) - 2 * floor(code / 8)))}
 Vtrim3_src trim3_src 0 {vdd * (1 - (floor(code / 8) - 2 * floor(code / 16)))}
 Vtrim4_src trim4_src 0 {vdd * (1 - (floor(code / 16) - 2 * floor(code / 32)))}
 Vtrim5_src trim5_src 0 {vdd * (1 - (floor(code / 32) - 2 * floor(code / 64)))}
-xtrim0 trim0 trim0_src vdd 0 sg13g2_inv_1
-xtrim1 trim1 trim1_src vdd 0 sg13g2_inv_1
-xtrim2 trim2 trim2_src vdd 0 sg13g2_inv_1
-xtrim3 trim3 trim3_src vdd 0 sg13g2_inv_1
-xtrim4 trim4 trim4_src vdd 0 sg13g2_inv_1
-xtrim5 trim5 trim5_src vdd 0 sg13g2_inv_1
+xtrim0 trim0 trim0_src vddb 0 sg13g2_inv_1
+xtrim1 trim1 trim1_src vddb 0 sg13g2_inv_1
+xtrim2 trim2 trim2_src vddb 0 sg13g2_inv_1
+xtrim3 trim3 trim3_src vddb 0 sg13g2_inv_1
+xtrim4 trim4 trim4_src vddb 0 sg13g2_inv_1
+xtrim5 trim5 trim5_src vddb 0 sg13g2_inv_1
 
 * the stage
 xdut vdd 0 inp inn outp outn vrefp vrefn vcm ibias p1 p1e p2
 + trim0 trim1 trim2 trim3 trim4 trim5 dh dl avemdac
 
-* next-stage sampling load: transmission gate, 0.5 pF, bottom plate opened by P2E
+* next-stage sampling load: transmission gate, 0.5 pF, bottom plate opened by P2E.
+* The bottom-plate switch is kept small and the gate strong: the switch's channel
+* charge splits through the gate's signal-dependent resistance, and with an 8 um
+* switch that put 1.3 mV on a full-scale residue even with an ideal stage.
+* Benches read the held residue at 97.5 ns, after P2E and before P2 opens the gate,
+* whose edge would otherwise lift the floating plates above the supply.
 Bnext_src next_src 0 v = 0.3 * v(ramp)
 Rnext next_src nextcm 25
 Cnext nextcm 0 20p
-xload_np outp p2 ltp 0 sg13_lv_nmos w=8u l=0.5u
-xload_pp outp p2b ltp vdd sg13_lv_pmos w=16u l=0.5u
+xload_np outp p2 ltp 0 sg13_lv_nmos w=10u l=0.3u
+xload_pp outp p2b ltp vddb sg13_lv_pmos w=20u l=0.3u
 xload_cp ltp lbp cap_cmim w=18.2u l=18.2u mm_ok=1
-xload_bp lbp p2e nextcm 0 sg13_lv_nmos w=8u l=0.5u
-xload_nn outn p2 ltn 0 sg13_lv_nmos w=8u l=0.5u
-xload_pn outn p2b ltn vdd sg13_lv_pmos w=16u l=0.5u
+xload_bp lbp p2e nextcm 0 sg13_lv_nmos w=2u l=0.13u
+xload_nn outn p2 ltn 0 sg13_lv_nmos w=10u l=0.3u
+xload_pn outn p2b ltn vddb sg13_lv_pmos w=20u l=0.3u
 xload_cn ltn lbn cap_cmim w=18.2u l=18.2u mm_ok=1
-xload_bn lbn p2e nextcm 0 sg13_lv_nmos w=8u l=0.5u
+xload_bn lbn p2e nextcm 0 sg13_lv_nmos w=2u l=0.13u

@@ -1,0 +1,38 @@
+* avemdac settling bench: full-scale steps against a tenfold amplify phase
+.include sim/fixture.sp
+.include design/avemdac.sp
+
+vdd vdd 0 {vdd}
+
+* four conversions at -0.39 V, a step to +0.39 V and a step back
+Vin vin 0 pwl(0 -0.39 {4 * tconv + 0.1n} -0.39 {4 * tconv + 0.2n} 0.39
++ {5 * tconv + 0.1n} 0.39 {5 * tconv + 0.2n} -0.39)
+
+.ic v(outp)=0.55 v(outn)=0.55 v(ltp)=0.55 v(ltn)=0.55 v(lbp)=0.3 v(lbn)=0.3
+
+.control
+set num_threads=1
+save v(ltp) v(lbp) v(ltn) v(lbn)
+
+* the stage's own timing, then an amplify phase ten times as long
+tran 0.1n 600n
+let held = v(ltp) - v(lbp) - v(ltn) + v(lbn)
+meas tran up_fast find held at=497.5n
+meas tran down_fast find held at=597.5n
+set up_fast = "$&up_fast"
+set down_fast = "$&down_fast"
+
+alterparam tamp=500n
+reset
+tran 0.1n 3300n
+let held = v(ltp) - v(lbp) - v(ltn) + v(lbn)
+meas tran up_slow find held at=2747.5n
+meas tran down_slow find held at=3297.5n
+
+let error_mv = 1000 * abs($up_fast - up_slow)
+if 1000 * abs($down_fast - down_slow) gt error_mv
+  let error_mv = 1000 * abs($down_fast - down_slow)
+end
+echo "error_mv = $&error_mv"
+.endc
+.end
