@@ -1,0 +1,327 @@
+* avemdac_capnet: Cs, Cf and trim array per side with their switches
+
+.subckt avemdac_capnet VDD VSS INP INN XP XN OUTP OUTN VREFP VREFN VCM VCMX
++ P1D P1DB P1ED P2D P2DB SP SPB SZ SZB SN SNB
++ TS0 TS1 TS2 TS3 TS4 TS5 TSB0 TSB1 TSB2 TSB3 TSB4 TSB5
++ TA0 TA1 TA2 TA3 TA4 TA5 TAB0 TAB1 TAB2 TAB3 TAB4 TAB5
++ TZ0 TZ1 TZ2 TZ3 TZ4 TZ5 TZB0 TZB1 TZB2 TZB3 TZB4 TZB5
+
+* Capacitor arithmetic (cap_cmim is 1.5 fF/um2 plus 0.04 fF/um of edge)
+*   Cs    18.2 x 18.2 um   = 496.86 + 2.91 = 499.77 fF
+*   Cu    1.58 x 1.58 um   = 3.745 + 0.253 = 3.997 fF, 63 of them = 251.8 fF
+*   Cp,T  about 10 fF (routing over the 63 top plates, Cc bottom plate, reset drain)
+*   One trim step of 0.03125% of a gain of two is d = 2 * 3.125e-4 * Cs = 0.3124 fF.
+*   d = Cc Cu / (Cc + 63 Cu + Cp,T) gives Cc = 0.3124 * 261.8 / (3.997 - 0.3124) = 22.2 fF,
+*   drawn 3.79 x 3.79 um = 21.55 + 0.61 = 22.15 fF (d = 0.3118 fF).
+*   Code 32 adds 32 d = 9.98 fF of feedback, so Cf = Cs - 9.98 fF = 489.8 fF,
+*   drawn 18.2 x 17.835 um = 486.9 + 2.88 = 489.8 fF.
+*   Gain 1 + Cs / (Cf + code d): code 0 gives 2.0204, code 32 gives 2.0000, code 63 gives 1.9809.
+
+* P side capacitors
+XCsp XP bsp cap_cmim w=18.2u l=18.2u mm_ok=1
+XCfp XP bfp cap_cmim w=18.2u l=17.835u mm_ok=1
+XCcp XP tp cap_cmim w=3.79u l=3.79u mm_ok=1
+
+* P side input, flip and DAC switches
+* L 0.5 um: at slow_cold NMOS Vth 0.30 V and PMOS 0.45 V leave both devices on over
+* 0.35 to 0.75 V. The PMOS is five times wider because it carries the upper half of the
+* range at a third of the mobility. 10u/54u give at most 0.5 kohm and a 0.15 ns spread
+* of the tracking time constant on 0.5 pF at slow_cold.
+XMninsp INP P1D bsp VSS sg13_lv_nmos w=10u l=0.5u ng=4
+XMpinsp INP P1DB bsp VDD sg13_lv_pmos w=54u l=0.5u ng=12
+XMninfp INP P1D bfp VSS sg13_lv_nmos w=10u l=0.5u ng=4
+XMpinfp INP P1DB bfp VDD sg13_lv_pmos w=54u l=0.5u ng=12
+XMnflipp bfp P2D OUTP VSS sg13_lv_nmos w=10u l=0.5u ng=4
+XMpflipp bfp P2DB OUTP VDD sg13_lv_pmos w=54u l=0.5u ng=12
+XMndacpp bsp SP VREFP VSS sg13_lv_nmos w=10u l=0.5u ng=4
+XMpdacpp bsp SPB VREFP VDD sg13_lv_pmos w=54u l=0.5u ng=12
+XMndacnp bsp SN VREFN VSS sg13_lv_nmos w=10u l=0.5u ng=4
+XMpdacnp bsp SNB VREFN VDD sg13_lv_pmos w=54u l=0.5u ng=12
+XMndaczp bsp SZ VCM VSS sg13_lv_nmos w=10u l=0.5u ng=4
+XMpdaczp bsp SZB VCM VDD sg13_lv_pmos w=54u l=0.5u ng=12
+
+* summing-node switch at VCMX
+* L 0.13 um: at 0.3 V the gate has 0.84 V against a 0.47 V threshold at slow_cold
+XMsump XP P1ED VCMX VSS sg13_lv_nmos w=8u l=0.13u ng=4
+
+* trim node reset
+* Reset on P1E rather than P1, so that T opens together with the summing node and the
+* trim units keep bottom-plate sampling. L 0.13 um as for the summing-node switch.
+XMtresp tp P1ED VCMX VSS sg13_lv_nmos w=0.5u l=0.13u
+
+* trim groups: TG widths follow the group capacitance to keep the input time constant
+* group 0, 1 unit
+XMntsp0 INP TS0 tbp0 VSS sg13_lv_nmos w=0.15u l=0.5u
+XMptsp0 INP TSB0 tbp0 VDD sg13_lv_pmos w=0.5u l=0.5u
+XMntap0 tbp0 TA0 OUTP VSS sg13_lv_nmos w=0.15u l=0.5u
+XMptap0 tbp0 TAB0 OUTP VDD sg13_lv_pmos w=0.5u l=0.5u
+XMntzp0 tbp0 TZ0 VCM VSS sg13_lv_nmos w=0.15u l=0.5u
+XMptzp0 tbp0 TZB0 VCM VDD sg13_lv_pmos w=0.5u l=0.5u
+XCup0_0 tp tbp0 cap_cmim w=1.58u l=1.58u mm_ok=1
+* group 1, 2 units
+XMntsp1 INP TS1 tbp1 VSS sg13_lv_nmos w=0.16u l=0.5u
+XMptsp1 INP TSB1 tbp1 VDD sg13_lv_pmos w=0.86u l=0.5u
+XMntap1 tbp1 TA1 OUTP VSS sg13_lv_nmos w=0.16u l=0.5u
+XMptap1 tbp1 TAB1 OUTP VDD sg13_lv_pmos w=0.86u l=0.5u
+XMntzp1 tbp1 TZ1 VCM VSS sg13_lv_nmos w=0.16u l=0.5u
+XMptzp1 tbp1 TZB1 VCM VDD sg13_lv_pmos w=0.86u l=0.5u
+XCup1_0 tp tbp1 cap_cmim w=1.58u l=1.58u mm_ok=1
+XCup1_1 tp tbp1 cap_cmim w=1.58u l=1.58u mm_ok=1
+* group 2, 4 units
+XMntsp2 INP TS2 tbp2 VSS sg13_lv_nmos w=0.32u l=0.5u
+XMptsp2 INP TSB2 tbp2 VDD sg13_lv_pmos w=1.72u l=0.5u
+XMntap2 tbp2 TA2 OUTP VSS sg13_lv_nmos w=0.32u l=0.5u
+XMptap2 tbp2 TAB2 OUTP VDD sg13_lv_pmos w=1.72u l=0.5u
+XMntzp2 tbp2 TZ2 VCM VSS sg13_lv_nmos w=0.32u l=0.5u
+XMptzp2 tbp2 TZB2 VCM VDD sg13_lv_pmos w=1.72u l=0.5u
+XCup2_0 tp tbp2 cap_cmim w=1.58u l=1.58u mm_ok=1
+XCup2_1 tp tbp2 cap_cmim w=1.58u l=1.58u mm_ok=1
+XCup2_2 tp tbp2 cap_cmim w=1.58u l=1.58u mm_ok=1
+XCup2_3 tp tbp2 cap_cmim w=1.58u l=1.58u mm_ok=1
+* group 3, 8 units
+XMntsp3 INP TS3 tbp3 VSS sg13_lv_nmos w=0.63u l=0.5u
+XMptsp3 INP TSB3 tbp3 VDD sg13_lv_pmos w=3.4u l=0.5u
+XMntap3 tbp3 TA3 OUTP VSS sg13_lv_nmos w=0.63u l=0.5u
+XMptap3 tbp3 TAB3 OUTP VDD sg13_lv_pmos w=3.4u l=0.5u
+XMntzp3 tbp3 TZ3 VCM VSS sg13_lv_nmos w=0.63u l=0.5u
+XMptzp3 tbp3 TZB3 VCM VDD sg13_lv_pmos w=3.4u l=0.5u
+XCup3_0 tp tbp3 cap_cmim w=1.58u l=1.58u mm_ok=1
+XCup3_1 tp tbp3 cap_cmim w=1.58u l=1.58u mm_ok=1
+XCup3_2 tp tbp3 cap_cmim w=1.58u l=1.58u mm_ok=1
+XCup3_3 tp tbp3 cap_cmim w=1.58u l=1.58u mm_ok=1
+XCup3_4 tp tbp3 cap_cmim w=1.58u l=1.58u mm_ok=1
+XCup3_5 tp tbp3 cap_cmim w=1.58u l=1.58u mm_ok=1
+XCup3_6 tp tbp3 cap_cmim w=1.58u l=1.58u mm_ok=1
+XCup3_7 tp tbp3 cap_cmim w=1.58u l=1.58u mm_ok=1
+* group 4, 16 units
+XMntsp4 INP TS4 tbp4 VSS sg13_lv_nmos w=1.25u l=0.5u
+XMptsp4 INP TSB4 tbp4 VDD sg13_lv_pmos w=6.75u l=0.5u
+XMntap4 tbp4 TA4 OUTP VSS sg13_lv_nmos w=1.25u l=0.5u
+XMptap4 tbp4 TAB4 OUTP VDD sg13_lv_pmos w=6.75u l=0.5u
+XMntzp4 tbp4 TZ4 VCM VSS sg13_lv_nmos w=1.25u l=0.5u
+XMptzp4 tbp4 TZB4 VCM VDD sg13_lv_pmos w=6.75u l=0.5u
+XCup4_0 tp tbp4 cap_cmim w=1.58u l=1.58u mm_ok=1
+XCup4_1 tp tbp4 cap_cmim w=1.58u l=1.58u mm_ok=1
+XCup4_2 tp tbp4 cap_cmim w=1.58u l=1.58u mm_ok=1
+XCup4_3 tp tbp4 cap_cmim w=1.58u l=1.58u mm_ok=1
+XCup4_4 tp tbp4 cap_cmim w=1.58u l=1.58u mm_ok=1
+XCup4_5 tp tbp4 cap_cmim w=1.58u l=1.58u mm_ok=1
+XCup4_6 tp tbp4 cap_cmim w=1.58u l=1.58u mm_ok=1
+XCup4_7 tp tbp4 cap_cmim w=1.58u l=1.58u mm_ok=1
+XCup4_8 tp tbp4 cap_cmim w=1.58u l=1.58u mm_ok=1
+XCup4_9 tp tbp4 cap_cmim w=1.58u l=1.58u mm_ok=1
+XCup4_10 tp tbp4 cap_cmim w=1.58u l=1.58u mm_ok=1
+XCup4_11 tp tbp4 cap_cmim w=1.58u l=1.58u mm_ok=1
+XCup4_12 tp tbp4 cap_cmim w=1.58u l=1.58u mm_ok=1
+XCup4_13 tp tbp4 cap_cmim w=1.58u l=1.58u mm_ok=1
+XCup4_14 tp tbp4 cap_cmim w=1.58u l=1.58u mm_ok=1
+XCup4_15 tp tbp4 cap_cmim w=1.58u l=1.58u mm_ok=1
+* group 5, 32 units
+XMntsp5 INP TS5 tbp5 VSS sg13_lv_nmos w=2.5u l=0.5u
+XMptsp5 INP TSB5 tbp5 VDD sg13_lv_pmos w=13.5u l=0.5u
+XMntap5 tbp5 TA5 OUTP VSS sg13_lv_nmos w=2.5u l=0.5u
+XMptap5 tbp5 TAB5 OUTP VDD sg13_lv_pmos w=13.5u l=0.5u
+XMntzp5 tbp5 TZ5 VCM VSS sg13_lv_nmos w=2.5u l=0.5u
+XMptzp5 tbp5 TZB5 VCM VDD sg13_lv_pmos w=13.5u l=0.5u
+XCup5_0 tp tbp5 cap_cmim w=1.58u l=1.58u mm_ok=1
+XCup5_1 tp tbp5 cap_cmim w=1.58u l=1.58u mm_ok=1
+XCup5_2 tp tbp5 cap_cmim w=1.58u l=1.58u mm_ok=1
+XCup5_3 tp tbp5 cap_cmim w=1.58u l=1.58u mm_ok=1
+XCup5_4 tp tbp5 cap_cmim w=1.58u l=1.58u mm_ok=1
+XCup5_5 tp tbp5 cap_cmim w=1.58u l=1.58u mm_ok=1
+XCup5_6 tp tbp5 cap_cmim w=1.58u l=1.58u mm_ok=1
+XCup5_7 tp tbp5 cap_cmim w=1.58u l=1.58u mm_ok=1
+XCup5_8 tp tbp5 cap_cmim w=1.58u l=1.58u mm_ok=1
+XCup5_9 tp tbp5 cap_cmim w=1.58u l=1.58u mm_ok=1
+XCup5_10 tp tbp5 cap_cmim w=1.58u l=1.58u mm_ok=1
+XCup5_11 tp tbp5 cap_cmim w=1.58u l=1.58u mm_ok=1
+XCup5_12 tp tbp5 cap_cmim w=1.58u l=1.58u mm_ok=1
+XCup5_13 tp tbp5 cap_cmim w=1.58u l=1.58u mm_ok=1
+XCup5_14 tp tbp5 cap_cmim w=1.58u l=1.58u mm_ok=1
+XCup5_15 tp tbp5 cap_cmim w=1.58u l=1.58u mm_ok=1
+XCup5_16 tp tbp5 cap_cmim w=1.58u l=1.58u mm_ok=1
+XCup5_17 tp tbp5 cap_cmim w=1.58u l=1.58u mm_ok=1
+XCup5_18 tp tbp5 cap_cmim w=1.58u l=1.58u mm_ok=1
+XCup5_19 tp tbp5 cap_cmim w=1.58u l=1.58u mm_ok=1
+XCup5_20 tp tbp5 cap_cmim w=1.58u l=1.58u mm_ok=1
+XCup5_21 tp tbp5 cap_cmim w=1.58u l=1.58u mm_ok=1
+XCup5_22 tp tbp5 cap_cmim w=1.58u l=1.58u mm_ok=1
+XCup5_23 tp tbp5 cap_cmim w=1.58u l=1.58u mm_ok=1
+XCup5_24 tp tbp5 cap_cmim w=1.58u l=1.58u mm_ok=1
+XCup5_25 tp tbp5 cap_cmim w=1.58u l=1.58u mm_ok=1
+XCup5_26 tp tbp5 cap_cmim w=1.58u l=1.58u mm_ok=1
+XCup5_27 tp tbp5 cap_cmim w=1.58u l=1.58u mm_ok=1
+XCup5_28 tp tbp5 cap_cmim w=1.58u l=1.58u mm_ok=1
+XCup5_29 tp tbp5 cap_cmim w=1.58u l=1.58u mm_ok=1
+XCup5_30 tp tbp5 cap_cmim w=1.58u l=1.58u mm_ok=1
+XCup5_31 tp tbp5 cap_cmim w=1.58u l=1.58u mm_ok=1
+
+* P side parasitics
+Cbsp bsp VSS 4f $ wire estimate
+Cbfp bfp VSS 4f $ wire estimate
+Cxp XP VSS 90f $ wire estimate
+Ctp tp VSS 9f $ wire estimate
+Ctbp0 tbp0 VSS 0.6f $ wire estimate
+Ctbp1 tbp1 VSS 0.7f $ wire estimate
+Ctbp2 tbp2 VSS 0.9f $ wire estimate
+Ctbp3 tbp3 VSS 1.3f $ wire estimate
+Ctbp4 tbp4 VSS 2.1f $ wire estimate
+Ctbp5 tbp5 VSS 3.7f $ wire estimate
+
+* N side capacitors
+XCsn XN bsn cap_cmim w=18.2u l=18.2u mm_ok=1
+XCfn XN bfn cap_cmim w=18.2u l=17.835u mm_ok=1
+XCcn XN tn cap_cmim w=3.79u l=3.79u mm_ok=1
+
+* N side input, flip and DAC switches
+* L 0.5 um: at slow_cold NMOS Vth 0.30 V and PMOS 0.45 V leave both devices on over
+* 0.35 to 0.75 V. The PMOS is five times wider because it carries the upper half of the
+* range at a third of the mobility. 10u/54u give at most 0.5 kohm and a 0.15 ns spread
+* of the tracking time constant on 0.5 pF at slow_cold.
+XMninsn INN P1D bsn VSS sg13_lv_nmos w=10u l=0.5u ng=4
+XMpinsn INN P1DB bsn VDD sg13_lv_pmos w=54u l=0.5u ng=12
+XMninfn INN P1D bfn VSS sg13_lv_nmos w=10u l=0.5u ng=4
+XMpinfn INN P1DB bfn VDD sg13_lv_pmos w=54u l=0.5u ng=12
+XMnflipn bfn P2D OUTN VSS sg13_lv_nmos w=10u l=0.5u ng=4
+XMpflipn bfn P2DB OUTN VDD sg13_lv_pmos w=54u l=0.5u ng=12
+XMndacpn bsn SP VREFN VSS sg13_lv_nmos w=10u l=0.5u ng=4
+XMpdacpn bsn SPB VREFN VDD sg13_lv_pmos w=54u l=0.5u ng=12
+XMndacnn bsn SN VREFP VSS sg13_lv_nmos w=10u l=0.5u ng=4
+XMpdacnn bsn SNB VREFP VDD sg13_lv_pmos w=54u l=0.5u ng=12
+XMndaczn bsn SZ VCM VSS sg13_lv_nmos w=10u l=0.5u ng=4
+XMpdaczn bsn SZB VCM VDD sg13_lv_pmos w=54u l=0.5u ng=12
+
+* summing-node switch at VCMX
+* L 0.13 um: at 0.3 V the gate has 0.84 V against a 0.47 V threshold at slow_cold
+XMsumn XN P1ED VCMX VSS sg13_lv_nmos w=8u l=0.13u ng=4
+
+* trim node reset
+* Reset on P1E rather than P1, so that T opens together with the summing node and the
+* trim units keep bottom-plate sampling. L 0.13 um as for the summing-node switch.
+XMtresn tn P1ED VCMX VSS sg13_lv_nmos w=0.5u l=0.13u
+
+* trim groups: TG widths follow the group capacitance to keep the input time constant
+* group 0, 1 unit
+XMntsn0 INN TS0 tbn0 VSS sg13_lv_nmos w=0.15u l=0.5u
+XMptsn0 INN TSB0 tbn0 VDD sg13_lv_pmos w=0.5u l=0.5u
+XMntan0 tbn0 TA0 OUTN VSS sg13_lv_nmos w=0.15u l=0.5u
+XMptan0 tbn0 TAB0 OUTN VDD sg13_lv_pmos w=0.5u l=0.5u
+XMntzn0 tbn0 TZ0 VCM VSS sg13_lv_nmos w=0.15u l=0.5u
+XMptzn0 tbn0 TZB0 VCM VDD sg13_lv_pmos w=0.5u l=0.5u
+XCun0_0 tn tbn0 cap_cmim w=1.58u l=1.58u mm_ok=1
+* group 1, 2 units
+XMntsn1 INN TS1 tbn1 VSS sg13_lv_nmos w=0.16u l=0.5u
+XMptsn1 INN TSB1 tbn1 VDD sg13_lv_pmos w=0.86u l=0.5u
+XMntan1 tbn1 TA1 OUTN VSS sg13_lv_nmos w=0.16u l=0.5u
+XMptan1 tbn1 TAB1 OUTN VDD sg13_lv_pmos w=0.86u l=0.5u
+XMntzn1 tbn1 TZ1 VCM VSS sg13_lv_nmos w=0.16u l=0.5u
+XMptzn1 tbn1 TZB1 VCM VDD sg13_lv_pmos w=0.86u l=0.5u
+XCun1_0 tn tbn1 cap_cmim w=1.58u l=1.58u mm_ok=1
+XCun1_1 tn tbn1 cap_cmim w=1.58u l=1.58u mm_ok=1
+* group 2, 4 units
+XMntsn2 INN TS2 tbn2 VSS sg13_lv_nmos w=0.32u l=0.5u
+XMptsn2 INN TSB2 tbn2 VDD sg13_lv_pmos w=1.72u l=0.5u
+XMntan2 tbn2 TA2 OUTN VSS sg13_lv_nmos w=0.32u l=0.5u
+XMptan2 tbn2 TAB2 OUTN VDD sg13_lv_pmos w=1.72u l=0.5u
+XMntzn2 tbn2 TZ2 VCM VSS sg13_lv_nmos w=0.32u l=0.5u
+XMptzn2 tbn2 TZB2 VCM VDD sg13_lv_pmos w=1.72u l=0.5u
+XCun2_0 tn tbn2 cap_cmim w=1.58u l=1.58u mm_ok=1
+XCun2_1 tn tbn2 cap_cmim w=1.58u l=1.58u mm_ok=1
+XCun2_2 tn tbn2 cap_cmim w=1.58u l=1.58u mm_ok=1
+XCun2_3 tn tbn2 cap_cmim w=1.58u l=1.58u mm_ok=1
+* group 3, 8 units
+XMntsn3 INN TS3 tbn3 VSS sg13_lv_nmos w=0.63u l=0.5u
+XMptsn3 INN TSB3 tbn3 VDD sg13_lv_pmos w=3.4u l=0.5u
+XMntan3 tbn3 TA3 OUTN VSS sg13_lv_nmos w=0.63u l=0.5u
+XMptan3 tbn3 TAB3 OUTN VDD sg13_lv_pmos w=3.4u l=0.5u
+XMntzn3 tbn3 TZ3 VCM VSS sg13_lv_nmos w=0.63u l=0.5u
+XMptzn3 tbn3 TZB3 VCM VDD sg13_lv_pmos w=3.4u l=0.5u
+XCun3_0 tn tbn3 cap_cmim w=1.58u l=1.58u mm_ok=1
+XCun3_1 tn tbn3 cap_cmim w=1.58u l=1.58u mm_ok=1
+XCun3_2 tn tbn3 cap_cmim w=1.58u l=1.58u mm_ok=1
+XCun3_3 tn tbn3 cap_cmim w=1.58u l=1.58u mm_ok=1
+XCun3_4 tn tbn3 cap_cmim w=1.58u l=1.58u mm_ok=1
+XCun3_5 tn tbn3 cap_cmim w=1.58u l=1.58u mm_ok=1
+XCun3_6 tn tbn3 cap_cmim w=1.58u l=1.58u mm_ok=1
+XCun3_7 tn tbn3 cap_cmim w=1.58u l=1.58u mm_ok=1
+* group 4, 16 units
+XMntsn4 INN TS4 tbn4 VSS sg13_lv_nmos w=1.25u l=0.5u
+XMptsn4 INN TSB4 tbn4 VDD sg13_lv_pmos w=6.75u l=0.5u
+XMntan4 tbn4 TA4 OUTN VSS sg13_lv_nmos w=1.25u l=0.5u
+XMptan4 tbn4 TAB4 OUTN VDD sg13_lv_pmos w=6.75u l=0.5u
+XMntzn4 tbn4 TZ4 VCM VSS sg13_lv_nmos w=1.25u l=0.5u
+XMptzn4 tbn4 TZB4 VCM VDD sg13_lv_pmos w=6.75u l=0.5u
+XCun4_0 tn tbn4 cap_cmim w=1.58u l=1.58u mm_ok=1
+XCun4_1 tn tbn4 cap_cmim w=1.58u l=1.58u mm_ok=1
+XCun4_2 tn tbn4 cap_cmim w=1.58u l=1.58u mm_ok=1
+XCun4_3 tn tbn4 cap_cmim w=1.58u l=1.58u mm_ok=1
+XCun4_4 tn tbn4 cap_cmim w=1.58u l=1.58u mm_ok=1
+XCun4_5 tn tbn4 cap_cmim w=1.58u l=1.58u mm_ok=1
+XCun4_6 tn tbn4 cap_cmim w=1.58u l=1.58u mm_ok=1
+XCun4_7 tn tbn4 cap_cmim w=1.58u l=1.58u mm_ok=1
+XCun4_8 tn tbn4 cap_cmim w=1.58u l=1.58u mm_ok=1
+XCun4_9 tn tbn4 cap_cmim w=1.58u l=1.58u mm_ok=1
+XCun4_10 tn tbn4 cap_cmim w=1.58u l=1.58u mm_ok=1
+XCun4_11 tn tbn4 cap_cmim w=1.58u l=1.58u mm_ok=1
+XCun4_12 tn tbn4 cap_cmim w=1.58u l=1.58u mm_ok=1
+XCun4_13 tn tbn4 cap_cmim w=1.58u l=1.58u mm_ok=1
+XCun4_14 tn tbn4 cap_cmim w=1.58u l=1.58u mm_ok=1
+XCun4_15 tn tbn4 cap_cmim w=1.58u l=1.58u mm_ok=1
+* group 5, 32 units
+XMntsn5 INN TS5 tbn5 VSS sg13_lv_nmos w=2.5u l=0.5u
+XMptsn5 INN TSB5 tbn5 VDD sg13_lv_pmos w=13.5u l=0.5u
+XMntan5 tbn5 TA5 OUTN VSS sg13_lv_nmos w=2.5u l=0.5u
+XMptan5 tbn5 TAB5 OUTN VDD sg13_lv_pmos w=13.5u l=0.5u
+XMntzn5 tbn5 TZ5 VCM VSS sg13_lv_nmos w=2.5u l=0.5u
+XMptzn5 tbn5 TZB5 VCM VDD sg13_lv_pmos w=13.5u l=0.5u
+XCun5_0 tn tbn5 cap_cmim w=1.58u l=1.58u mm_ok=1
+XCun5_1 tn tbn5 cap_cmim w=1.58u l=1.58u mm_ok=1
+XCun5_2 tn tbn5 cap_cmim w=1.58u l=1.58u mm_ok=1
+XCun5_3 tn tbn5 cap_cmim w=1.58u l=1.58u mm_ok=1
+XCun5_4 tn tbn5 cap_cmim w=1.58u l=1.58u mm_ok=1
+XCun5_5 tn tbn5 cap_cmim w=1.58u l=1.58u mm_ok=1
+XCun5_6 tn tbn5 cap_cmim w=1.58u l=1.58u mm_ok=1
+XCun5_7 tn tbn5 cap_cmim w=1.58u l=1.58u mm_ok=1
+XCun5_8 tn tbn5 cap_cmim w=1.58u l=1.58u mm_ok=1
+XCun5_9 tn tbn5 cap_cmim w=1.58u l=1.58u mm_ok=1
+XCun5_10 tn tbn5 cap_cmim w=1.58u l=1.58u mm_ok=1
+XCun5_11 tn tbn5 cap_cmim w=1.58u l=1.58u mm_ok=1
+XCun5_12 tn tbn5 cap_cmim w=1.58u l=1.58u mm_ok=1
+XCun5_13 tn tbn5 cap_cmim w=1.58u l=1.58u mm_ok=1
+XCun5_14 tn tbn5 cap_cmim w=1.58u l=1.58u mm_ok=1
+XCun5_15 tn tbn5 cap_cmim w=1.58u l=1.58u mm_ok=1
+XCun5_16 tn tbn5 cap_cmim w=1.58u l=1.58u mm_ok=1
+XCun5_17 tn tbn5 cap_cmim w=1.58u l=1.58u mm_ok=1
+XCun5_18 tn tbn5 cap_cmim w=1.58u l=1.58u mm_ok=1
+XCun5_19 tn tbn5 cap_cmim w=1.58u l=1.58u mm_ok=1
+XCun5_20 tn tbn5 cap_cmim w=1.58u l=1.58u mm_ok=1
+XCun5_21 tn tbn5 cap_cmim w=1.58u l=1.58u mm_ok=1
+XCun5_22 tn tbn5 cap_cmim w=1.58u l=1.58u mm_ok=1
+XCun5_23 tn tbn5 cap_cmim w=1.58u l=1.58u mm_ok=1
+XCun5_24 tn tbn5 cap_cmim w=1.58u l=1.58u mm_ok=1
+XCun5_25 tn tbn5 cap_cmim w=1.58u l=1.58u mm_ok=1
+XCun5_26 tn tbn5 cap_cmim w=1.58u l=1.58u mm_ok=1
+XCun5_27 tn tbn5 cap_cmim w=1.58u l=1.58u mm_ok=1
+XCun5_28 tn tbn5 cap_cmim w=1.58u l=1.58u mm_ok=1
+XCun5_29 tn tbn5 cap_cmim w=1.58u l=1.58u mm_ok=1
+XCun5_30 tn tbn5 cap_cmim w=1.58u l=1.58u mm_ok=1
+XCun5_31 tn tbn5 cap_cmim w=1.58u l=1.58u mm_ok=1
+
+* N side parasitics
+Cbsn bsn VSS 4f $ wire estimate
+Cbfn bfn VSS 4f $ wire estimate
+Cxn XN VSS 90f $ wire estimate
+Ctn tn VSS 9f $ wire estimate
+Ctbn0 tbn0 VSS 0.6f $ wire estimate
+Ctbn1 tbn1 VSS 0.7f $ wire estimate
+Ctbn2 tbn2 VSS 0.9f $ wire estimate
+Ctbn3 tbn3 VSS 1.3f $ wire estimate
+Ctbn4 tbn4 VSS 2.1f $ wire estimate
+Ctbn5 tbn5 VSS 3.7f $ wire estimate
+
+* output reset
+* L 0.5 um for the same reason as the input switches; it only equalises the outputs in P1
+XMnrst OUTP P1D OUTN VSS sg13_lv_nmos w=4u l=0.5u ng=2
+XMprst OUTP P1DB OUTN VDD sg13_lv_pmos w=20u l=0.5u ng=4
+
+.ends avemdac_capnet
