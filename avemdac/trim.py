@@ -5,10 +5,14 @@ following stages convert it, and fits the stage gain from those readings. The
 back end resolves 9 bits over 0.8 V (1.5625 mV), which is too coarse for a
 0.1% gain error from two single readings, so each level is read over a set of
 inputs stepped across one back-end step and the gain is the least-squares
-slope through all of them. A higher trim code lowers the gain by one
-characterised step per code. The code is checked with a further conversion at
-0.20 V, where the residue moves most with gain, against the reading at the same
-input before trim, so the offset of the stage cancels.
+slope through all of them. The stage adds about 0.3 mV rms of its own noise to
+each residue, so a level takes 256 conversions before the gain is good to a
+fraction of one trim step. A higher trim code lowers the gain by one
+characterised step per code. The code is checked with a further set of
+conversions at 0.20 V, where the residue moves most with gain, against the
+reading at the same input before trim, so the offset of the stage cancels. The
+check allows one trim step plus four standard errors of the gain, taken from
+the scatter of the readings about the fitted line.
 """
 
 from dataclasses import dataclass
@@ -23,6 +27,8 @@ CODE_MAX = 63
 STEP_PCT = 0.03125
 LEVELS = (0.20, 0.36)
 VERIFY_LEVEL = 0.20
+STEPS = 256
+SCATTER_SIGMAS = 4.0
 
 
 class TrimError(ValueError):
@@ -100,11 +106,29 @@ def predicted_gain(gain, code_from, code_to, step_pct=STEP_PCT):
     return gain * (1.0 - (code_to - code_from) * step_pct / 100.0)
 
 
-def mean_residue(readings, level, tolerance):
-    chosen = [r.residue for r in readings if abs(r.vin - level) <= tolerance]
+def near(readings, level, tolerance):
+    chosen = [r for r in readings if abs(r.vin - level) <= tolerance]
     if not chosen:
         raise TrimError(f"no reading near {level} V")
-    return sum(chosen) / len(chosen)
+    return chosen
+
+
+def mean_residue(readings, level, tolerance):
+    chosen = near(readings, level, tolerance)
+    return sum(r.residue for r in chosen) / len(chosen)
+
+
+def scatter(readings, gain):
+    """Rms deviation of the readings about a line of the given gain through their mean.
+
+    A single reading has no scatter to show, which is the case in simulation.
+    """
+    count = len(readings)
+    if count < 2:
+        return 0.0
+    offsets = [r.residue - gain * r.vin for r in readings]
+    mean = sum(offsets) / count
+    return math.sqrt(sum((o - mean) ** 2 for o in offsets) / (count - 1))
 
 
 @dataclass(frozen=True)
@@ -116,7 +140,7 @@ class Verdict:
 
 
 def verify(before, after, gain_before, code_before, code_after, level=VERIFY_LEVEL,
-           step_pct=STEP_PCT, vref=VREF, tolerance_steps=1.0):
+           step_pct=STEP_PCT, vref=VREF, tolerance_steps=1.0, sigmas=SCATTER_SIGMAS):
     """Gain after trim from the residue change at one input, against the predicted gain.
 
     With D = +1 the residue is G (Vin - Vref) + Vref plus an offset, so at a fixed
@@ -126,10 +150,16 @@ def verify(before, after, gain_before, code_before, code_after, level=VERIFY_LEV
     _check(before)
     _check(after)
     tolerance = backend_lsb()
+    first = near(before, level, tolerance)
+    second = near(after, level, tolerance)
     shift = mean_residue(after, level, tolerance) - mean_residue(before, level, tolerance)
     gain_after = gain_before + shift / (level - vref)
     expected = predicted_gain(gain_before, code_before, code_after, step_pct)
-    allowed = tolerance_steps * 2.0 * step_pct / 100.0
+
+    # standard error of the gain from the scatter of both sets of readings
+    spread = max(scatter(first, gain_before), scatter(second, expected))
+    standard_error = spread * math.sqrt(1 / len(first) + 1 / len(second)) / abs(level - vref)
+    allowed = tolerance_steps * 2.0 * step_pct / 100.0 + sigmas * standard_error
     return Verdict(
         gain=gain_after,
         predicted=expected,
@@ -138,7 +168,7 @@ def verify(before, after, gain_before, code_before, code_after, level=VERIFY_LEV
     )
 
 
-def trim(convert, steps=16, levels=LEVELS, code_now=CODE_RESET, step_pct=STEP_PCT):
+def trim(convert, steps=STEPS, levels=LEVELS, code_now=CODE_RESET, step_pct=STEP_PCT):
     """Whole tester procedure; convert(inputs, code) returns one residue per input."""
     inputs = [v for level in levels for v in dithered_inputs(level, steps)]
     before = [Reading(v, r) for v, r in zip(inputs, _converted(convert, inputs, code_now))]

@@ -1,4 +1,5 @@
 import math
+import random
 
 import pytest
 
@@ -123,3 +124,50 @@ def test_converter_that_drops_a_reading_fails():
         return [residue(v, 2.0) for v in inputs][:-1]
     with pytest.raises(TrimError, match="residues"):
         trim.trim(short)
+
+
+def noisy_stage(gain_at_reset, seed, noise=0.3e-3):
+    generator = random.Random(seed)
+
+    def convert(inputs, code):
+        gain = gain_at_reset * (1.0 - (code - trim.CODE_RESET) * trim.STEP_PCT / 100.0)
+        return [quantised(residue(v, gain) + generator.gauss(0.0, noise)) for v in inputs]
+    return convert
+
+
+def gain_scatter_pct(steps, parts=100):
+    errors = []
+    for seed in range(parts):
+        convert = noisy_stage(2.0, seed)
+        inputs = [v for level in trim.LEVELS for v in trim.dithered_inputs(level, steps)]
+        readings = [Reading(v, r) for v, r in zip(inputs, convert(inputs, trim.CODE_RESET))]
+        errors.append(trim.gain_error_pct(trim.fit_gain(readings)))
+    mean = sum(errors) / parts
+    return math.sqrt(sum((e - mean) ** 2 for e in errors) / (parts - 1))
+
+
+def test_sixteen_conversions_a_level_leave_the_gain_noisy():
+    # one trim step is 0.031%; 256 conversions bring the scatter under two thirds of it
+    assert gain_scatter_pct(16) > 0.03
+    assert gain_scatter_pct(trim.STEPS) < 0.02
+
+
+def test_noisy_parts_trim_and_verify():
+    worst = 0.0
+    failed = 0
+    for seed, error_pct in enumerate((-0.93, -0.52, -0.2, -0.04, 0.11, 0.36, 0.64, 0.97) * 3):
+        _, _, verdict = trim.trim(noisy_stage(2.0 * (1 + error_pct / 100), 100 + seed))
+        worst = max(worst, abs(verdict.error_pct))
+        failed += not verdict.passed
+    assert failed == 0
+    assert worst < 0.06
+
+
+def test_noisy_verification_still_catches_a_dead_trim_input():
+    generator = random.Random(7)
+
+    def stuck(inputs, code):
+        return [quantised(residue(v, 2.0 * 1.006) + generator.gauss(0.0, 0.3e-3)) for v in inputs]
+    _, code, verdict = trim.trim(stuck)
+    assert code > trim.CODE_RESET
+    assert not verdict.passed
