@@ -19,7 +19,10 @@ save v(vin) v(dh) v(dl) v(ltp) v(lbp) v(ltn) v(lbn) v(vdd) i(vdd)
 tran 0.1n 1200n
 
 let held = v(ltp) - v(lbp) - v(ltn) + v(lbn)
+* every level lies 50 mV or more from a threshold, so the expected residue uses
+* the ideal decision and a comparator slip shows as a residue error
 let worst = 0
+let wrong = 0
 let conversion = 4
 while conversion < 12
   let t_hold = conversion * 100n + 97.5n
@@ -30,11 +33,15 @@ while conversion < 12
   meas tran low find v(dl) at=$&t_decide
   meas tran supply find v(vdd) at=$&t_decide
   let decision = (high gt supply / 2) + (low gt supply / 2) - 1
-  let error = residue - (2 * level - decision * 0.4)
+  let ideal = (level gt 0.1) - (level lt -0.1)
+  let error = residue - (2 * level - ideal * 0.4)
   let error_mv = error * 1000
-  echo "conversion $&conversion: input $&level V, D $&decision, residue $&residue V, error $&error_mv mV"
+  echo "conversion $&conversion: input $&level V, D $&decision (ideal $&ideal), residue $&residue V, error $&error_mv mV"
   if abs(error) gt worst
     let worst = abs(error)
+  end
+  if decision ne ideal
+    let wrong = wrong + 1
   end
   let conversion = conversion + 1
 end
@@ -44,6 +51,7 @@ meas tran supply_voltage avg v(vdd) from=400n to=1200n
 let residue_error_mv = worst * 1000
 let power_mw = -supply_current * supply_voltage * 1000
 echo "residue_error_mv = $&residue_error_mv"
+echo "wrong_decisions = $&wrong"
 echo "power_mw = $&power_mw"
 .endc
 .end

@@ -27,9 +27,10 @@ while conversion < 20
   meas tran low find v(dl) at=$&t_decide
   meas tran supply find v(vdd) at=$&t_decide
   let decision = (high gt supply / 2) + (low gt supply / 2) - 1
-  let error = residue - (2 * level - decision * 0.4)
+  let ideal = (level gt 0.1) - (level lt -0.1)
+  let error = residue - (2 * level - ideal * 0.4)
   let error_mv = error * 1000
-  echo "conversion $&conversion: input $&level V, D $&decision, residue $&residue V, error $&error_mv mV"
+  echo "conversion $&conversion: input $&level V, D $&decision (ideal $&ideal), residue $&residue V, error $&error_mv mV"
   if abs(error) gt worst
     let worst = abs(error)
   end
