@@ -1,0 +1,60 @@
+* avemdac_bias: wide-swing cascode bias and summing-node level
+
+.subckt avemdac_bias VDD VSS IBIAS VBP VBPC VBN VBNC VCMX
+
+* Every replica is four fingers of the OTA device that it sets (2.5 uA a finger), so
+* each gate voltage tracks that device across corners. The folding node then sits at the drop
+* across RNFOLD and the PMOS cascode sources at the drop across RPTOP below VDD.
+
+* bench current
+* Each copy is a self-cascode (a long device over the replica), so that its current
+* does not follow its drain, which sits anywhere from 0.3 to 0.7 V.
+XMin IBIAS IBIAS INSTACK VSS sg13_lv_nmos w=1.5u l=4u $ upper half of the self-cascode, long for output resistance
+XMinlow INSTACK IBIAS VSS VSS sg13_lv_nmos w=6u l=1u ng=4 $ sink replica, 10 uA
+XMmirc VBPC IBIAS MCSTACK VSS sg13_lv_nmos w=1.5u l=4u $ as XMin
+XMmirclow MCSTACK IBIAS VSS VSS sg13_lv_nmos w=6u l=1u ng=4 $ as XMinlow
+XMmirp VBP IBIAS MPSTACK VSS sg13_lv_nmos w=1.5u l=4u $ as XMin
+XMmirplow MPSTACK IBIAS VSS VSS sg13_lv_nmos w=6u l=1u ng=4 $ as XMinlow
+
+* PMOS cascode gate
+XRptop VDD PTOP VSS rppd w=0.5u l=39u $ 20 kohm, 0.2 V of drain room for the PMOS sources
+XMpcdiode VBPC VBPC PTOP VDD sg13_lv_pmos w=8u l=0.5u ng=4 $ PMOS cascode replica, 10 uA; L from the device sweep
+
+* PMOS source gate, self-biased through its cascode
+XMpsrc PSTACK VBP VDD VDD sg13_lv_pmos w=20u l=1u ng=4 $ PMOS source replica, 10 uA
+XMpcas VBP VBPC PSTACK VDD sg13_lv_pmos w=8u l=0.5u ng=4 $ PMOS cascode replica; L from the device sweep
+
+* currents for the NMOS side
+XMpsrcc NCFEED VBP VDD VDD sg13_lv_pmos w=20u l=1u ng=4 $ PMOS source replica, 10 uA
+XMpcasc VBNC VBPC NCFEED VDD sg13_lv_pmos w=8u l=0.5u ng=4 $ PMOS cascode replica; L from the device sweep
+XMpsrcn NSFEED VBP VDD VDD sg13_lv_pmos w=20u l=1u ng=4 $ PMOS source replica, 10 uA
+XMpcasn VBN VBPC NSFEED VDD sg13_lv_pmos w=8u l=0.5u ng=4 $ PMOS cascode replica; L from the device sweep
+
+* NMOS cascode gate
+XMncdiode VBNC VBNC NFOLD VSS sg13_lv_nmos w=6u l=1u ng=4 $ NMOS cascode replica, 10 uA; L from the device sweep
+XRnfold NFOLD VSS VSS rppd w=0.5u l=39u $ 20 kohm, 0.2 V of drain room for the NMOS sinks
+
+* NMOS sink gate, self-biased through its cascode
+XMncas VBN VBNC NSTACK VSS sg13_lv_nmos w=6u l=1u ng=4 $ NMOS cascode replica; L from the device sweep
+XMnsink NSTACK VBN VSS VSS sg13_lv_nmos w=6u l=1u ng=4 $ NMOS sink replica, 10 uA
+
+* summing-node level, a quarter of VDD
+* 20 uA through the divider gives 11 kohm, which the 2 pF recharges from in well
+* under one conversion.
+XRcmx1 VDD CMX1 VSS rhigh w=0.5u l=4.5u $ 15 kohm units, one material so the ratio holds at every corner
+XRcmx2 CMX1 CMX2 VSS rhigh w=0.5u l=4.5u $ as XRcmx1
+XRcmx3 CMX2 VCMX VSS rhigh w=0.5u l=4.5u $ as XRcmx1
+XRcmx4 VCMX VSS VSS rhigh w=0.5u l=4.5u $ as XRcmx1
+XCcmx1 VCMX VSS cap_cmim w=18.2u l=18.2u mm_ok=1 $ 0.5 pF, four make the 2 pF
+XCcmx2 VCMX VSS cap_cmim w=18.2u l=18.2u mm_ok=1 $ as XCcmx1
+XCcmx3 VCMX VSS cap_cmim w=18.2u l=18.2u mm_ok=1 $ as XCcmx1
+XCcmx4 VCMX VSS cap_cmim w=18.2u l=18.2u mm_ok=1 $ as XCcmx1
+
+* wiring to the amplifier
+Cwvbp VBP VSS 20f $ wire estimate
+Cwvbpc VBPC VSS 20f $ wire estimate
+Cwvbn VBN VSS 20f $ wire estimate
+Cwvbnc VBNC VSS 20f $ wire estimate
+Cwvcmx VCMX VSS 30f $ wire estimate
+
+.ends avemdac_bias

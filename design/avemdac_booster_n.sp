@@ -1,0 +1,45 @@
+* avemdac_booster_n: booster of the NMOS cascodes, PMOS input
+
+.subckt avemdac_booster_n VDD VSS INP INN OUTP OUTN VBP VBPC VBN VBNC CMOUT CMGATE
+
+* Current sources and cascodes are built from the bias replica fingers (2.5 uA each),
+* so their currents ratio exactly to the OTA and their drains sit at its levels.
+
+* tail and input pair
+XMtail TAILSRC VBP VDD VDD sg13_lv_pmos w=40u l=1u ng=8 $ 20 uA, eight replica fingers; most of the current goes to gm
+XMtailcas TAIL VBPC TAILSRC VDD sg13_lv_pmos w=16u l=0.5u ng=8 $ holds the tail drain at the replica level; L from the device sweep
+XMinp FOLDP INP TAIL TAIL sg13_lv_pmos w=20u l=0.5u ng=4 $ 0.25 uA per square for gm/Id near 20; inputs sit at 0.2 V
+XMinn FOLDN INN TAIL TAIL sg13_lv_pmos w=20u l=0.5u ng=4 $ as XMinp
+
+* NMOS sinks and cascodes
+* The output branch carries only 2.5 uA, so that its resistance, and the gain, is high.
+XMsinkp FOLDP VBN VSS VSS sg13_lv_nmos w=7.5u l=1u ng=5 $ 12.5 uA, five replica fingers
+XMsinkn FOLDN VBN VSS VSS sg13_lv_nmos w=7.5u l=1u ng=5 $ as XMsinkp
+XMncasp OUTP VBNC FOLDP VSS sg13_lv_nmos w=1.5u l=1u $ 2.5 uA, one replica finger; L from the device sweep
+XMncasn OUTN VBNC FOLDN VSS sg13_lv_nmos w=1.5u l=1u $ as XMncasp
+
+* PMOS sources, all on the common-mode loop
+XMcmp TOPP CMGATE VDD VDD sg13_lv_pmos w=5u l=1u $ 2.5 uA, one replica finger, so its nominal gate is VBP
+XMcmn TOPN CMGATE VDD VDD sg13_lv_pmos w=5u l=1u $ as XMcmp
+XMpcasp OUTP VBPC TOPP VDD sg13_lv_pmos w=2u l=0.5u $ 2.5 uA, one replica finger; L from the device sweep
+XMpcasn OUTN VBPC TOPN VDD sg13_lv_pmos w=2u l=0.5u $ as XMpcasp
+
+* output common mode against VBNC
+* The pairs are NMOS because VBNC is too high for a PMOS pair at slow_cold. Both
+* halves of each pair see a diode, so that their drains sit at the same voltage.
+XMcmtaila CMTAILA VBN VSS VSS sg13_lv_nmos w=1.5u l=1u $ 2.5 uA, one replica finger
+XMcmtailb CMTAILB VBN VSS VSS sg13_lv_nmos w=1.5u l=1u $ as XMcmtaila
+XMcmoutp CMDUMMY OUTP CMTAILA VSS sg13_lv_nmos w=2u l=1u $ weak inversion, long for a low VGS
+XMcmrefa CMOUT VBNC CMTAILA VSS sg13_lv_nmos w=2u l=1u $ as XMcmoutp
+XMcmoutn CMDUMMY OUTN CMTAILB VSS sg13_lv_nmos w=2u l=1u $ as XMcmoutp
+XMcmrefb CMOUT VBNC CMTAILB VSS sg13_lv_nmos w=2u l=1u $ as XMcmoutp
+XMcmdiode CMOUT CMOUT VDD VDD sg13_lv_pmos w=5u l=1u $ one replica finger, so 2.5 uA gives VBP
+XMcmdummy CMDUMMY CMDUMMY VDD VDD sg13_lv_pmos w=5u l=1u $ as XMcmdiode
+
+* wiring
+Cwfoldp FOLDP VSS 2f $ wire estimate
+Cwfoldn FOLDN VSS 2f $ wire estimate
+Cwoutp OUTP VSS 5f $ wire estimate
+Cwoutn OUTN VSS 5f $ wire estimate
+
+.ends avemdac_booster_n
