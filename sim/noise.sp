@@ -1,0 +1,85 @@
+* avemdac input-referred noise of the sampling and amplify phases
+* ngspice has no periodic noise analysis and its devices are silent in transient, so
+* this is an estimate from .noise of each phase held static.
+.include sim/amplify.sp
+
+* sampling phase: a second capacitor network in P1, input through 50 ohm per side
+Vsinp_src sinp_src 0 dc 0.55 ac 1
+Rsinp sinp_src sinp 50
+Vsinn_src sinn_src 0 0.55
+Rsinn sinn_src sinn 50
+xsample vdd 0 sinp sinn sxp sxn soutp soutn vrefp vrefn vcm vcmx
++ high 0 high 0 high 0 high 0 high 0 high
++ bit0 bit1 bit2 bit3 bit4 bit5 bitb0 bitb1 bitb2 bitb3 bitb4 bitb5
++ 0 0 0 0 0 0 high high high high high high
++ bitb0 bitb1 bitb2 bitb3 bitb4 bitb5 bit0 bit1 bit2 bit3 bit4 bit5
++ avemdac_capnet
+Rsoutp soutp vcm 1g noisy=0
+Rsoutn soutn vcm 1g noisy=0
+
+* charge sampled on Cs and Cf, as a differential voltage across their sum
+* Each is read inside cap_cmim, behind its 55 mohm plate resistor, whose own noise
+* would otherwise add a flat tail up to 100 GHz. The trim units add about 1% through
+* Cc and are left out.
+.param cs=499.77f cf=489.8f
+Bsampled sampled 0 v = (cs * v(xsample.bsp, xsample.xcsp.1) + cf * v(xsample.bfp, xsample.xcfp.1)
++ - cs * v(xsample.bsn, xsample.xcsn.1) - cf * v(xsample.bfn, xsample.xcfn.1)) / (cs + cf)
+
+.control
+set num_threads=1
+
+* operating point
+op
+let output_cm = (v(outp) + v(outn)) / 2
+let output_cm_error_mv = (output_cm - v(vcm)) * 1000
+let summing = (v(xp) + v(xn)) / 2
+let tail_ua = @n.xamp.xota.xmtail.nsg13_lv_pmos[ids] * 1e6
+let witness = v(witness)
+echo "op_output_cm_v = $&output_cm"
+echo "op_output_cm_error_mv = $&output_cm_error_mv"
+echo "op_summing_node_v = $&summing"
+echo "op_tail_current_ua = $&tail_ua"
+* figures count only at a true DC solution with the output common mode within 10 mV of VCM
+let op_bad = (abs(output_cm_error_mv) gt 10) + (witness lt 0.99)
+
+* Every integral starts at 1 kHz, because below a few hundred Hz the DC paths of the
+* amplify configuration, not the stage, set the response.
+if op_bad > 0
+  echo "operating point rejected: output common mode $&output_cm V, witness $&witness V"
+else
+  noise v(sampled) vsinp_src dec 40 1k 100g
+  let sampling_uv = onoise_total * 1e6
+  set sampling = $&sampling_uv
+
+  * amplify phase at the outputs
+  noise v(outp, outn) vsinp_src dec 40 1k 100g
+  let unfiltered_uv = onoise_total / 2 * 1e6
+  set unfiltered = $&unfiltered_uv
+  setplot previous
+  set spectrum_plot = $curplot
+
+  * The next stage samples the residue through its transmission gate, which passes
+  * nothing of the switch and plate-resistor noise that reaches the outputs at tens
+  * of GHz, so the output spectrum is weighted by the transfer onto its capacitors.
+  alter voutp acmag = 0.5
+  alter voutn acmag = 0.5
+  alter voutn acphase = 180
+  ac dec 40 1k 100g
+  let held = (v(xload_cp.1) - v(lbp) - v(xload_cn.1) + v(lbn)) / (v(loadp) - v(loadn))
+  let density = ({$spectrum_plot}.onoise_spectrum * mag(held)) ^ 2
+  let points = length(density)
+  let f = real(frequency)
+  let width = f[1, points - 1] - f[0, points - 2]
+  let power = mean(width * (density[1, points - 1] + density[0, points - 2]) / 2) * (points - 1)
+  let amplify_uv = sqrt(power) / 2 * 1e6
+  let sampling_uv = $sampling
+  let unfiltered_uv = $unfiltered
+  let input_uv = sqrt(sampling_uv ^ 2 + amplify_uv ^ 2)
+  echo "sampling_noise_uv = $&sampling_uv"
+  echo "amplify_noise_uv = $&amplify_uv"
+  echo "amplify_unfiltered_noise_uv = $&unfiltered_uv"
+  echo "input_noise_uv = $&input_uv"
+end
+.endc
+
+.end

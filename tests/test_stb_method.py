@@ -1,0 +1,71 @@
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASE = ROOT / "tests" / "cases" / "stb_known.sp"
+BENCH = ROOT / "sim" / "stb.sp"
+FIGURE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
+
+
+def method_block(text):
+    start = text.index("    * voltage injection")
+    marker = 'never crosses unity gain between 1 Hz and 100 GHz"\n    end\n'
+    return text[start:text.index(marker, start) + len(marker)]
+
+
+def run_case(path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent,
+                            capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stderr
+    return result.stdout, {name: float(value) for name, value in FIGURE.findall(result.stdout)}
+
+
+@pytest.fixture(scope="module")
+def case():
+    return run_case(CASE)
+
+
+def test_case_runs_the_bench_method():
+    assert method_block(CASE.read_text()) == method_block(BENCH.read_text())
+
+
+@pytest.mark.parametrize("loop", ["differential", "single"])
+def test_known_loops_match_their_closed_form(case, loop):
+    _, figures = case
+    assert figures[f"pm_{loop}_deg"] == pytest.approx(figures[f"expected_pm_{loop}_deg"], abs=0.2)
+    assert figures[f"ugf_{loop}_mhz"] == pytest.approx(figures[f"expected_ugf_{loop}_mhz"], rel=0.005)
+    assert figures[f"loop_gain_{loop}_db"] == pytest.approx(
+        figures[f"expected_loop_gain_{loop}_db"], abs=0.01)
+
+
+def test_differential_loop_reads_the_differential_mode(case):
+    # the 20 kohm across the differential driving nodes takes 5.6 dB off the
+    # differential loop alone, so a common-mode reading would come out equal to the
+    # single-ended loop
+    _, figures = case
+    assert figures["loop_gain_single_db"] - figures["loop_gain_differential_db"] == pytest.approx(
+        5.617, abs=0.01)
+
+
+def test_loop_below_unity_prints_no_margin(case):
+    text, figures = case
+    assert "pm_weak_deg" not in figures and "ugf_weak_mhz" not in figures
+    assert "loop weak never crosses unity gain" in text
+
+
+def test_swapped_join_is_caught(tmp_path):
+    # joins turned round (driving side positive) give no crossing at all
+    text = CASE.read_text()
+    text = text.replace("Vjoin gate drive", "Vjoin drive gate")
+    text = text.replace("Vjoinp gatep drivep", "Vjoinp drivep gatep")
+    text = text.replace("Vjoinn gaten driven", "Vjoinn driven gaten")
+    swapped = tmp_path / "swapped.sp"
+    swapped.write_text(text)
+    _, figures = run_case(swapped)
+    assert "pm_single_deg" not in figures and "pm_differential_deg" not in figures
