@@ -66,7 +66,6 @@ def deck(header, netlist, code, levels):
         f".param code={code}",
         "vdd vdd 0 {vdd}",
         input_source(levels),
-        ".ic v(outp)=0.55 v(outn)=0.55 v(ltp)=0.55 v(ltn)=0.55 v(lbp)=0.3 v(lbn)=0.3",
         ".control",
         "set num_threads=1",
         "save v(vin) v(ltp) v(lbp) v(ltn) v(lbn)",

@@ -5,8 +5,6 @@
 vdd vdd 0 dc {vdd} sin({vdd} 10m 1meg)
 Vin vin 0 0.25
 
-.ic v(outp)=0.55 v(outn)=0.55 v(ltp)=0.55 v(ltn)=0.55 v(lbp)=0.3 v(lbn)=0.3
-
 .control
 set num_threads=1
 save v(ltp) v(lbp) v(ltn) v(lbn) v(vdd)

@@ -8,8 +8,6 @@ vdd vdd 0 {vdd}
 Vin vin 0 pwl(0 -0.39 {4 * tconv + 0.1n} -0.39 {4 * tconv + 0.2n} 0.39
 + {5 * tconv + 0.1n} 0.39 {5 * tconv + 0.2n} -0.39)
 
-.ic v(outp)=0.55 v(outn)=0.55 v(ltp)=0.55 v(ltn)=0.55 v(lbp)=0.3 v(lbn)=0.3
-
 .control
 set num_threads=1
 save v(ltp) v(lbp) v(ltn) v(lbn)

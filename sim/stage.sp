@@ -11,8 +11,6 @@ Vin vin 0 pwl(0 0.39
 + 700.1n 0.25  700.2n -0.25  800.1n -0.25  800.2n 0.15  900.1n 0.15  900.2n -0.15
 + 1000.1n -0.15  1000.2n 0.05  1100.1n 0.05  1100.2n -0.05)
 
-.ic v(outp)=0.55 v(outn)=0.55 v(ltp)=0.55 v(ltn)=0.55 v(lbp)=0.3 v(lbn)=0.3
-
 .control
 set num_threads=1
 save v(vin) v(dh) v(dl) v(ltp) v(lbp) v(ltn) v(lbn) v(vdd) i(vdd)
