@@ -8,39 +8,27 @@ hold a whole number of tone periods.
 
 import math
 
+from avemdac import dft
+
 SAMPLE_RATE = 10e6
 TONE = 1e6
 RECORD = 40
 FLOOR = 1e-9
 
 
-class PsrrError(ValueError):
+class PsrrError(dft.RecordError):
     """The record cannot give a rejection figure."""
 
 
 def _finite(values, name):
-    values = list(values)
-    for index, value in enumerate(values):
-        if not isinstance(value, (int, float)) or not math.isfinite(value):
-            raise PsrrError(f"{name} sample {index} is not a finite number: {value!r}")
-    return values
+    return dft.finite(values, name, error=PsrrError)
 
 
 def tone_amplitude(samples, sample_rate=SAMPLE_RATE, tone=TONE):
     """Peak amplitude of the tone in a record, by a DFT at its bin."""
     samples = _finite(samples, "record")
-    count = len(samples)
-    if count < 2:
-        raise PsrrError(f"record has {count} samples")
-    cycles = tone * count / sample_rate
-    if abs(cycles - round(cycles)) > 1e-9 or round(cycles) < 1:
-        raise PsrrError(
-            f"{count} samples at {sample_rate:g} S/s hold {cycles:g} tone periods, not a whole number"
-        )
-    bin_index = round(cycles)
-    real = sum(s * math.cos(2 * math.pi * bin_index * n / count) for n, s in enumerate(samples))
-    imag = sum(s * math.sin(2 * math.pi * bin_index * n / count) for n, s in enumerate(samples))
-    return 2.0 * math.hypot(real, imag) / count
+    bin_index = dft.tone_bin(len(samples), sample_rate, tone, error=PsrrError)
+    return dft.bin_amplitude(samples, bin_index)
 
 
 def rejection_db(residues, supply, sample_rate=SAMPLE_RATE, tone=TONE, record=RECORD):

@@ -22,15 +22,20 @@ XCsp XP bsp cap_cmim w=18.2u l=18.2u mm_ok=1
 XCfp XP bfp cap_cmim w=18.2u l=17.835u mm_ok=1
 XCcp XP tp cap_cmim w=3.79u l=3.79u mm_ok=1
 
-* P side input, flip and DAC switches
-* L 0.5 um: at slow_cold NMOS Vth 0.30 V and PMOS 0.45 V leave both devices on over
-* 0.35 to 0.75 V. The PMOS is five times wider because it carries the upper half of the
-* range at a third of the mobility. 10u/54u give at most 0.5 kohm and a 0.15 ns spread
-* of the tracking time constant on 0.5 pF at slow_cold.
-XMninsp INP P1D bsp VSS sg13_lv_nmos w=10u l=0.5u ng=4
-XMpinsp INP P1DB bsp VDD sg13_lv_pmos w=54u l=0.5u ng=12
-XMninfp INP P1D bfp VSS sg13_lv_nmos w=10u l=0.5u ng=4
-XMpinfp INP P1DB bfp VDD sg13_lv_pmos w=54u l=0.5u ng=12
+* P side input switches
+* At slow_cold both devices are within about 0.1 V of threshold from 0.55 to 0.65 V,
+* so the gate's resistance peaks there. The rise of the tracking time constant at
+* that peak is what makes the third harmonic, so the widths are set by the peak.
+* 20u/72u hold the time constant of Cs plus Cf within 0.45 to 0.58 ns at slow_cold.
+XMninsp INP P1D bsp VSS sg13_lv_nmos w=20u l=0.5u $ L from the device sweep, one 20 um finger (narrow fingers raise Vth), W set by the mid-scale peak
+XMpinsp INP P1DB bsp VDD sg13_lv_pmos w=72u l=0.3u ng=16 $ L from the device sweep (Vth within 16 mV of 0.5 um), W for the upper half of the range
+XMninfp INP P1D bfp VSS sg13_lv_nmos w=20u l=0.5u $ as XMninsp
+XMpinfp INP P1DB bfp VDD sg13_lv_pmos w=72u l=0.3u ng=16 $ as XMpinsp
+
+* P side flip and DAC switches
+* L 0.5 um from the device sweep: at slow_cold NMOS Vth 0.30 V and PMOS 0.45 V keep
+* the gate on over 0.35 to 0.75 V. The PMOS is five times wider because it carries the
+* upper half of the range at a third of the mobility.
 XMnflipp bfp P2D OUTP VSS sg13_lv_nmos w=10u l=0.5u ng=4
 XMpflipp bfp P2DB OUTP VDD sg13_lv_pmos w=54u l=0.5u ng=12
 XMndacpp bsp SP VREFP VSS sg13_lv_nmos w=10u l=0.5u ng=4
@@ -47,7 +52,7 @@ XMsump XP P1ED VCMX VSS sg13_lv_nmos w=8u l=0.13u ng=4
 * trim node reset
 * Reset on P1E rather than P1, so that T opens together with the summing node and the
 * trim units keep bottom-plate sampling. L 0.13 um as for the summing-node switch.
-XMtresp tp P1ED VCMX VSS sg13_lv_nmos w=0.5u l=0.13u
+XMtresp tp P1ED VCMX VSS sg13_lv_nmos w=2u l=0.13u $ 1 kohm on the 0.28 pF of T at slow_cold, so the trim units track within 1 ns
 
 * trim groups: TG widths follow the group capacitance to keep the input time constant
 * group 0, 1 unit
@@ -173,15 +178,20 @@ XCsn XN bsn cap_cmim w=18.2u l=18.2u mm_ok=1
 XCfn XN bfn cap_cmim w=18.2u l=17.835u mm_ok=1
 XCcn XN tn cap_cmim w=3.79u l=3.79u mm_ok=1
 
-* N side input, flip and DAC switches
-* L 0.5 um: at slow_cold NMOS Vth 0.30 V and PMOS 0.45 V leave both devices on over
-* 0.35 to 0.75 V. The PMOS is five times wider because it carries the upper half of the
-* range at a third of the mobility. 10u/54u give at most 0.5 kohm and a 0.15 ns spread
-* of the tracking time constant on 0.5 pF at slow_cold.
-XMninsn INN P1D bsn VSS sg13_lv_nmos w=10u l=0.5u ng=4
-XMpinsn INN P1DB bsn VDD sg13_lv_pmos w=54u l=0.5u ng=12
-XMninfn INN P1D bfn VSS sg13_lv_nmos w=10u l=0.5u ng=4
-XMpinfn INN P1DB bfn VDD sg13_lv_pmos w=54u l=0.5u ng=12
+* N side input switches
+* At slow_cold both devices are within about 0.1 V of threshold from 0.55 to 0.65 V,
+* so the gate's resistance peaks there. The rise of the tracking time constant at
+* that peak is what makes the third harmonic, so the widths are set by the peak.
+* 20u/72u hold the time constant of Cs plus Cf within 0.45 to 0.58 ns at slow_cold.
+XMninsn INN P1D bsn VSS sg13_lv_nmos w=20u l=0.5u $ L from the device sweep, one 20 um finger (narrow fingers raise Vth), W set by the mid-scale peak
+XMpinsn INN P1DB bsn VDD sg13_lv_pmos w=72u l=0.3u ng=16 $ L from the device sweep (Vth within 16 mV of 0.5 um), W for the upper half of the range
+XMninfn INN P1D bfn VSS sg13_lv_nmos w=20u l=0.5u $ as XMninsn
+XMpinfn INN P1DB bfn VDD sg13_lv_pmos w=72u l=0.3u ng=16 $ as XMpinsn
+
+* N side flip and DAC switches
+* L 0.5 um from the device sweep: at slow_cold NMOS Vth 0.30 V and PMOS 0.45 V keep
+* the gate on over 0.35 to 0.75 V. The PMOS is five times wider because it carries the
+* upper half of the range at a third of the mobility.
 XMnflipn bfn P2D OUTN VSS sg13_lv_nmos w=10u l=0.5u ng=4
 XMpflipn bfn P2DB OUTN VDD sg13_lv_pmos w=54u l=0.5u ng=12
 XMndacpn bsn SP VREFN VSS sg13_lv_nmos w=10u l=0.5u ng=4
@@ -198,7 +208,7 @@ XMsumn XN P1ED VCMX VSS sg13_lv_nmos w=8u l=0.13u ng=4
 * trim node reset
 * Reset on P1E rather than P1, so that T opens together with the summing node and the
 * trim units keep bottom-plate sampling. L 0.13 um as for the summing-node switch.
-XMtresn tn P1ED VCMX VSS sg13_lv_nmos w=0.5u l=0.13u
+XMtresn tn P1ED VCMX VSS sg13_lv_nmos w=2u l=0.13u $ 1 kohm on the 0.28 pF of T at slow_cold, so the trim units track within 1 ns
 
 * trim groups: TG widths follow the group capacitance to keep the input time constant
 * group 0, 1 unit

@@ -8,8 +8,8 @@
 
 * P1 and its complement
 XP1A P1N P1 VDD VSS drive_inv wn=1u wp=2u $ tapers the kit inverter into XP1T
-XP1T P1D P1N VDD VSS drive_inv wn=3u wp=6u $ about 130 fF of NMOS gates, 170 ps edges
-XP1C P1DB P1 VDD VSS drive_inv wn=5u wp=10u ng=2 $ about 210 fF of PMOS gates, 170 ps edges
+XP1T P1D P1N VDD VSS drive_inv wn=6u wp=12u $ about 260 fF of NMOS gates, 0.15 ns fall at slow_cold
+XP1C P1DB P1 VDD VSS drive_inv wn=5u wp=10u ng=2 $ about 170 fF of PMOS gates, 0.38 ns rise at slow_cold
 
 * early P1; two stages like P1D, so its fall stays 1 ns ahead of P1D
 XP1EA P1EN P1E VDD VSS drive_inv wn=1u wp=2u $ as XP1A
