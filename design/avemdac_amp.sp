@@ -23,6 +23,6 @@ xboostp VDD VSS TOPP TOPN BPOUTP BPOUTN VBP VBPC VBN VBNC BPCMOUT BPCMGATE
 + avemdac_booster_p
 
 * output common mode
-xcmfb VDD VSS OUTP OUTN VCM VBN VBNC CMOUT P1D P2D avemdac_cmfb
+xcmfb VDD VSS OUTP OUTN VCM VBN CMOUT P1D P2D P2DB avemdac_cmfb
 
 .ends avemdac_amp

@@ -3,8 +3,9 @@
 .subckt avemdac_bias VDD VSS IBIAS VBP VBPC VBN VBNC VCMX
 
 * Every replica is four fingers of the OTA device that it sets (2.5 uA a finger), so
-* each gate voltage tracks that device across corners. The folding node then sits at the drop
-* across RNFOLD and the PMOS cascode sources at the drop across RPTOP below VDD.
+* each gate voltage tracks that device across corners. The folding node then sits at
+* the drop across XRnfold, and the PMOS cascode sources sit the drop across XRptop
+* below VDD.
 
 * bench current
 * Each copy is a self-cascode (a long device over the replica), so that its current
@@ -32,7 +33,7 @@ XMpcasn VBN VBPC NSFEED VDD sg13_lv_pmos w=8u l=0.5u ng=4 $ PMOS cascode replica
 
 * NMOS cascode gate
 XMncdiode VBNC VBNC NFOLD VSS sg13_lv_nmos w=6u l=1u ng=4 $ NMOS cascode replica, 10 uA; L from the device sweep
-XRnfold NFOLD VSS VSS rppd w=0.5u l=39u $ 20 kohm, 0.2 V of drain room for the NMOS sinks
+XRnfold NFOLD VSS VSS rppd w=0.5u l=41.5u $ 21 kohm, 0.21 V of drain room for the NMOS sinks
 
 * NMOS sink gate, self-biased through its cascode
 XMncas VBN VBNC NSTACK VSS sg13_lv_nmos w=6u l=1u ng=4 $ NMOS cascode replica; L from the device sweep

@@ -37,6 +37,12 @@ XMcmrefb CMOUT VBPC CMTAILB CMTAILB sg13_lv_pmos w=4u l=1u $ as XMcmoutp
 XMcmdiode CMOUT CMOUT VSS VSS sg13_lv_nmos w=1.5u l=1u $ one replica finger, so 2.5 uA gives VBN
 XMcmdummy CMDUMMY CMDUMMY VSS VSS sg13_lv_nmos w=1.5u l=1u $ as XMcmdiode
 
+* compensation
+* The booster folding node sits near 400 MHz, so each output carries a little extra
+* load to hold the loop's phase margin above 60 degrees at every corner.
+XCcompp OUTP VSS cap_cmim w=4.4u l=4.4u mm_ok=1 $ 30 fF
+XCcompn OUTN VSS cap_cmim w=4.4u l=4.4u mm_ok=1 $ 30 fF
+
 * wiring
 Cwfoldp FOLDP VSS 2f $ wire estimate
 Cwfoldn FOLDN VSS 2f $ wire estimate

@@ -1,43 +1,50 @@
 * avemdac_cmfb: switched-capacitor common-mode feedback of the OTA
 
-.subckt avemdac_cmfb VDD VSS OUTP OUTN VCM VBN VBNC CMOUT P1D P2D
+.subckt avemdac_cmfb VDD VSS OUTP OUTN VCM VBN CMOUT P1D P2D P2DB
 
 * sense capacitors
 XCsensep OUTP CMOUT cap_cmim w=8.1u l=8.1u mm_ok=1 $ 100 fF
 XCsensen OUTN CMOUT cap_cmim w=8.1u l=8.1u mm_ok=1 $ 100 fF
 
 * refresh capacitors
-* They are charged to VCM - VBN in P2 and shared with the sense capacitors in P1, the
-* reverse of the usual order, so that they load the outputs only while the outputs are
-* shorted and never during the amplify phase.
 XCrefp RTOPP RBOTP cap_cmim w=5.72u l=5.72u mm_ok=1 $ 50 fF
 XCrefn RTOPN RBOTN cap_cmim w=5.72u l=5.72u mm_ok=1 $ 50 fF
 
-* refresh in P2
-* Every switch is a lone NMOS at L 0.5 um from the device sweep, because each one only
-* ever closes onto a node near 0.55 V or below (VCM, the shorted outputs, VBN, CMOUT).
-XMrefvcmp RTOPP P2D VCM VSS sg13_lv_nmos w=1u l=0.5u $ 50 fF in well under 1 ns
-XMrefvcmn RTOPN P2D VCM VSS sg13_lv_nmos w=1u l=0.5u $ as XMrefvcmp
-XMrefvbnp RBOTP P2D VBN VSS sg13_lv_nmos w=1u l=0.5u $ as XMrefvcmp
-XMrefvbnn RBOTN P2D VBN VSS sg13_lv_nmos w=1u l=0.5u $ as XMrefvcmp
+* output reset in P1
+* The outputs are tied to VCM while they are shorted. Without this the output common
+* mode has no DC path at the start of a transient, and at slow_cold the operating
+* point did not converge.
+XMresetp OUTP P1D VCM VSS sg13_lv_nmos w=2u l=0.5u $ holds VCM against a few uA of OTA imbalance; L from the device sweep
+XMresetn OUTN P1D VCM VSS sg13_lv_nmos w=2u l=0.5u $ as XMresetp
 
-* share in P1
-XMshoutp RTOPP P1D OUTP VSS sg13_lv_nmos w=1u l=0.5u $ as XMrefvcmp
-XMshoutn RTOPN P1D OUTN VSS sg13_lv_nmos w=1u l=0.5u $ as XMrefvcmp
-XMshcmp RBOTP P1D CMOUT VSS sg13_lv_nmos w=1u l=0.5u $ as XMrefvcmp
-XMshcmn RBOTN P1D CMOUT VSS sg13_lv_nmos w=1u l=0.5u $ as XMrefvcmp
+* refresh to VCM - VBN in P1
+XMrefvcmp RTOPP P1D VCM VSS sg13_lv_nmos w=1u l=0.5u $ 50 fF in well under 1 ns at 0.55 V; L from the device sweep
+XMrefvcmn RTOPN P1D VCM VSS sg13_lv_nmos w=1u l=0.5u $ as XMrefvcmp
+XMrefvbnp RBOTP P1D VBN VSS sg13_lv_nmos w=1u l=0.5u $ as XMrefvcmp, VBN is lower still
+XMrefvbnn RBOTN P1D VBN VSS sg13_lv_nmos w=1u l=0.5u $ as XMrefvbnp
+
+* share with the sense capacitors in P2
+XMshoutnp RTOPP P2D OUTP VSS sg13_lv_nmos w=1u l=0.5u $ transmission gate, the output swings 0.35 to 0.75 V; L from the device sweep
+XMshoutpp RTOPP P2DB OUTP VDD sg13_lv_pmos w=5u l=0.5u $ five times the NMOS for the upper half of the swing
+XMshoutnn RTOPN P2D OUTN VSS sg13_lv_nmos w=1u l=0.5u $ as XMshoutnp
+XMshoutpn RTOPN P2DB OUTN VDD sg13_lv_pmos w=5u l=0.5u $ as XMshoutpp
+XMshcmp RBOTP P2D CMOUT VSS sg13_lv_nmos w=1u l=0.5u $ CMOUT sits near VBN, so a lone NMOS; L from the device sweep
+XMshcmn RBOTN P2D CMOUT VSS sg13_lv_nmos w=1u l=0.5u $ as XMshcmp
 
 * DC anchor
-* A long device barely on (gate at VBNC, about 0.25 V above VBN) ties CMOUT to VBN
-* through several Mohm. Without it CMOUT has no DC path, so the operating point that
-* starts every transient would leave the sinks at an arbitrary gate voltage.
-XManchor CMOUT VBNC VBN VSS sg13_lv_nmos w=0.15u l=10u $ several Mohm, weak beside the 1 Mohm of the refresh capacitors at 10 MHz
+* Four long devices in triode, gates on VDD, tie CMOUT to VBN through 1.4 to 2.8 Mohm
+* across corners. Without a real DC path on CMOUT the stage's operating point did not
+* converge at slow_cold; a device barely on (several hundred Mohm) was not enough.
+XManchor1 CMOUT VDD ANCHOR1 VSS sg13_lv_nmos w=0.15u l=10u $ longest of the device sweep, 0.35 Mohm each
+XManchor2 ANCHOR1 VDD ANCHOR2 VSS sg13_lv_nmos w=0.15u l=10u $ as XManchor1
+XManchor3 ANCHOR2 VDD ANCHOR3 VSS sg13_lv_nmos w=0.15u l=10u $ as XManchor1
+XManchor4 ANCHOR3 VDD VBN VSS sg13_lv_nmos w=0.15u l=10u $ as XManchor1
 
 * plate parasitics
-Cpsensep CMOUT VSS 2f $ wire estimate
-Cprefp RBOTP VSS 1f $ wire estimate
-Cprefn RBOTN VSS 1f $ wire estimate
-Cpref1p RTOPP VSS 1f $ wire estimate
-Cpref1n RTOPN VSS 1f $ wire estimate
+Cpsense CMOUT VSS 2f $ wire estimate
+Cprbotp RBOTP VSS 1f $ wire estimate
+Cprbotn RBOTN VSS 1f $ wire estimate
+Cprtopp RTOPP VSS 1f $ wire estimate
+Cprtopn RTOPN VSS 1f $ wire estimate
 
 .ends avemdac_cmfb
