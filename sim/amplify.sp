@@ -108,6 +108,10 @@ Rtn xcapnet.tn vcmx 1g noisy=0
 Bcmref cmref 0 v = (v(outp) + v(outn)) / 2 - v(vcm) + v(vbn)
 Lcmref cmref cmout 1meg
 
+* starting guess
+* Without it the amp_ac and stb decks found no operating point at slow_cold.
+.nodeset v(outp)=0.55 v(outn)=0.55 v(xp)=0.3 v(xn)=0.3 v(cmout)=0.3
+
 * operating-point witness
 * A transient operating point, ngspice's last resort, starts from zero and leaves this
 * node far below 1 V, so the decks reject it.
