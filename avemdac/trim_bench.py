@@ -19,6 +19,8 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 WARMUP = (0.36, 0.20, 0.36, 0.20)
 PERIOD_NS = 100.0
 HOLD_NS = 97.5
+NO_OPERATING_POINT = "operating point could not be simulated"
+RSHUNT = "1e12"
 HELD = re.compile(r"^held (\d+) ([-+0-9.eE]+) ([-+0-9.eE]+)\s*$")
 
 TYPICAL = [
@@ -54,7 +56,7 @@ def input_source(levels):
     return "Vin vin 0 pwl(" + "\n+ ".join(points) + ")"
 
 
-def deck(header, netlist, code, levels):
+def deck(header, netlist, code, levels, rshunt=None):
     measured = range(len(WARMUP), len(levels))
     stop = len(levels) * PERIOD_NS
     lines = [
@@ -64,6 +66,7 @@ def deck(header, netlist, code, levels):
         f".include {ROOT / 'sim' / 'fixture.sp'}",
         f".include {ROOT / 'design' / 'avemdac.sp'}",
         f".param code={code}",
+        f".option rshunt={rshunt}" if rshunt else "",
         "vdd vdd 0 {vdd}",
         input_source(levels),
         ".control",
@@ -94,6 +97,17 @@ def convert(folder, name, header, netlist, code, inputs):
         ["ngspice", "-b", str(deck_path)], cwd=folder, capture_output=True, text=True
     )
     (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+
+    # A run with no operating point is repeated once with 1 Tohm from every node to
+    # ground. At slow_cold most mismatch samples found no operating point without it,
+    # and a held 0.5 pF plate moves by under 0.1 uV in a conversion through it.
+    if result.returncode != 0 and NO_OPERATING_POINT in result.stdout + result.stderr:
+        print(f"{name}: no operating point, repeated with rshunt={RSHUNT}", file=sys.stderr)
+        deck_path.write_text(deck(header_path, netlist, code, levels, rshunt=RSHUNT))
+        result = subprocess.run(
+            ["ngspice", "-b", str(deck_path)], cwd=folder, capture_output=True, text=True
+        )
+        (folder / f"{name}.shunted.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise BenchError(f"ngspice failed on {name} with exit {result.returncode}")
     held = {}

@@ -1,6 +1,6 @@
 import pytest
 
-from avemdac.trim_bench import BenchError, input_source, typical_header
+from avemdac.trim_bench import BenchError, deck, input_source, typical_header
 
 SLOW_COLD = """* slow_cold sample 3
 .lib /kit/cornerMOSlv.lib mos_ss_mismatch
@@ -34,3 +34,11 @@ def test_input_source_steps_at_each_conversion():
     assert source.startswith("Vin vin 0 pwl(0 0.36")
     assert "100.1n 0.36 100.2n 0.2" in source
     assert "200.1n 0.2 200.2n 0.36" in source
+
+
+def test_deck_adds_the_shunt_only_on_request():
+    plain = deck("header.spice", "cells.spice", 32, [0.36, 0.2, 0.36, 0.2, 0.2, 0.36])
+    shunted = deck("header.spice", "cells.spice", 32, [0.36, 0.2, 0.36, 0.2, 0.2, 0.36],
+                   rshunt="1e12")
+    assert "rshunt" not in plain
+    assert ".option rshunt=1e12" in shunted
