@@ -86,6 +86,15 @@ def deck(header, netlist, code, levels, rshunt=None):
     return "\n".join(lines)
 
 
+def simulate(deck_path, log_path):
+    """One batch run of ngspice in the deck's folder, its output kept in log_path."""
+    result = subprocess.run(
+        ["ngspice", "-b", str(deck_path)], cwd=deck_path.parent, capture_output=True, text=True
+    )
+    log_path.write_text(result.stdout + result.stderr)
+    return result
+
+
 def convert(folder, name, header, netlist, code, inputs):
     """One transient run; returns the held residue of each input after the warm-up."""
     header_path = folder / f"{name}.header.spice"
@@ -93,10 +102,7 @@ def convert(folder, name, header, netlist, code, inputs):
     deck_path = folder / f"{name}.sp"
     levels = list(WARMUP) + list(inputs)
     deck_path.write_text(deck(header_path, netlist, code, levels))
-    result = subprocess.run(
-        ["ngspice", "-b", str(deck_path)], cwd=folder, capture_output=True, text=True
-    )
-    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    result = simulate(deck_path, folder / f"{name}.log")
 
     # A run with no operating point is repeated once with 1 Tohm from every node to
     # ground. At slow_cold most mismatch samples found no operating point without it,
@@ -104,10 +110,7 @@ def convert(folder, name, header, netlist, code, inputs):
     if result.returncode != 0 and NO_OPERATING_POINT in result.stdout + result.stderr:
         print(f"{name}: no operating point, repeated with rshunt={RSHUNT}", file=sys.stderr)
         deck_path.write_text(deck(header_path, netlist, code, levels, rshunt=RSHUNT))
-        result = subprocess.run(
-            ["ngspice", "-b", str(deck_path)], cwd=folder, capture_output=True, text=True
-        )
-        (folder / f"{name}.shunted.log").write_text(result.stdout + result.stderr)
+        result = simulate(deck_path, folder / f"{name}.shunted.log")
     if result.returncode != 0:
         raise BenchError(f"ngspice failed on {name} with exit {result.returncode}")
     held = {}
