@@ -30,7 +30,7 @@ test: pytest signoff
 # device table that every length in design/ was chosen from
 devices:
 	signoff sim signoff/avemdac.toml devices --corner $(CORNERS)
-	$(PYTHON) -m avemdac.devices_table $(RUNS).devices/spec/devices > doc/devices.md
+	$(PYTHON) -m sim.devices_table $(RUNS).devices/spec/devices > doc/devices.md
 
 # design benches of the review table, at typical and slow_cold
 design-benches:

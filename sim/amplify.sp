@@ -51,6 +51,12 @@ Bbitb3 bitb3 0 v = v(high) - v(bit3)
 Bbitb4 bitb4 0 v = v(high) - v(bit4)
 Bbitb5 bitb5 0 v = v(high) - v(bit5)
 
+* undrawn blocks
+* The analog configuration of the core lists avemdac_amp alone, so the deck brings
+* these itself; the models configuration drops the copies and supplies its own.
+.include design/avemdac_bias.sp
+.include design/avemdac_capnet.sp
+
 * the stage in P2: P1D, P1ED and every TS low
 xbias vdd 0 ibias vbp vbpc vbn vbnc vcmx avemdac_bias
 xcapnet vdd 0 inp inn xp xn loadp loadn vrefp vrefn vcm vcmx

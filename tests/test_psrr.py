@@ -78,13 +78,13 @@ def sample_log(count=40, first=4, skip=None):
 
 
 def test_post_step_reads_the_deck_output():
-    from avemdac.psrr_post import read_samples
+    from sim.psrr_post import read_samples
     residues, supply = read_samples(sample_log())
     assert psrr.rejection_db(residues, supply) == pytest.approx(50.46, abs=0.01)
 
 
 def test_post_step_refuses_a_gap_or_an_empty_log():
-    from avemdac.psrr_post import read_samples
+    from sim.psrr_post import read_samples
     with pytest.raises(PsrrError, match="missing"):
         read_samples(sample_log(skip=7))
     with pytest.raises(PsrrError, match="missing"):

@@ -4,7 +4,7 @@ import pytest
 
 from avemdac import tracking
 from avemdac.tracking import TrackingError
-from avemdac.tracking_post import read_samples
+from sim.tracking_post import read_samples
 
 AMPLITUDE = 0.8
 

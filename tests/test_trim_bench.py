@@ -1,6 +1,6 @@
 import pytest
 
-from avemdac.trim_bench import BenchError, deck, input_source, typical_header
+from sim.trim_bench import BenchError, deck, input_source, typical_header
 
 SLOW_COLD = """* slow_cold sample 3
 .lib /kit/cornerMOSlv.lib mos_ss_mismatch

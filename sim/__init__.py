@@ -1,0 +1,1 @@
+"""Bench steps of the avemdac decks."""
