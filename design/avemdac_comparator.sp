@@ -3,20 +3,24 @@
 .subckt avemdac_comparator VDD VSS INP INN VREFP VREFN CLK Q QB
 
 * reference ladder, taps at 5/8 and 3/8 of VREFN to VREFP
-* Eight equal units keep the tap ratio independent of sheet resistance.
-XR1 VREFP ladder1 VSS rppd w=1u l=23u b=0 $ 6 kohm a unit, about 8 uA in the ladder
-XR2 ladder1 ladder2 VSS rppd w=1u l=23u b=0 $ unit
-XR3 ladder2 TAPHI VSS rppd w=1u l=23u b=0 $ unit
-XR4 TAPHI ladder4 VSS rppd w=1u l=23u b=0 $ unit
-XR5 ladder4 TAPLO VSS rppd w=1u l=23u b=0 $ unit
-XR6 TAPLO ladder6 VSS rppd w=1u l=23u b=0 $ unit
-XR7 ladder6 ladder7 VSS rppd w=1u l=23u b=0 $ unit
-XR8 ladder7 VREFN VSS rppd w=1u l=23u b=0 $ unit
+* Eight equal units keep the tap ratio independent of sheet resistance. The ladder
+* hangs on the DAC reference lines, so it is kept under 1 uA at every corner: with
+* 8 uA in each ladder the 25 ohm of the reference cut the DAC step by 0.83 mV.
+XR1 VREFP ladder1 VSS rppd w=0.5u l=115u b=0 $ 54 to 62 kohm a unit, 0.8 to 0.93 uA in the ladder
+XR2 ladder1 ladder2 VSS rppd w=0.5u l=115u b=0 $ unit
+XR3 ladder2 TAPHI VSS rppd w=0.5u l=115u b=0 $ unit
+XR4 TAPHI ladder4 VSS rppd w=0.5u l=115u b=0 $ unit
+XR5 ladder4 TAPLO VSS rppd w=0.5u l=115u b=0 $ unit
+XR6 TAPLO ladder6 VSS rppd w=0.5u l=115u b=0 $ unit
+XR7 ladder6 ladder7 VSS rppd w=0.5u l=115u b=0 $ unit
+XR8 ladder7 VREFN VSS rppd w=0.5u l=115u b=0 $ unit
 
 * tap decoupling
-* Keep about 1 pF on each tap, because the taps are 11 kohm nodes and the
+* Keep about 1 pF on each tap, because the taps are 110 kohm nodes and the
 * signal gates see 50 ohm. With 100 fF the kickback pulled both taps about
-* 40 mV down during the decision and the threshold fell to 84 mV.
+* 40 mV down during the decision and the threshold fell to 84 mV. The tap time
+* constant is now about one conversion, so the droop is not fully recovered
+* before the next decision. The stage bench made no wrong decision with it.
 XCTH TAPHI VSS cap_cmim w=26u l=26u mm_ok=1 $ 1 pF, kickback droop 10 mV
 XCTL TAPLO VSS cap_cmim w=26u l=26u mm_ok=1 $ 1 pF, kickback droop 10 mV
 

@@ -4,6 +4,10 @@
 
 vdd vdd 0 {vdd}
 
+* print and largest step, chosen against a 0.1 ns run
+.param tstep=0.5n
+.csparam tstep={tstep}
+
 * four warm-up conversions, then the eight levels, alternating in sign
 Vin vin 0 pwl(0 0.39
 + 100.1n 0.39  100.2n -0.39  200.1n -0.39  200.2n 0.15  300.1n 0.15  300.2n -0.15
@@ -13,14 +17,19 @@ Vin vin 0 pwl(0 0.39
 
 .control
 set num_threads=1
-save v(vin) v(dh) v(dl) v(ltp) v(lbp) v(ltn) v(lbn) v(vdd) i(vdd)
-tran 0.1n 1200n
+save v(vin) v(dh) v(dl) v(ltp) v(lbp) v(ltn) v(lbn) v(outp) v(outn) v(vcm) v(vdd) i(vdd)
+tran $&tstep 1200n
 
 let held = v(ltp) - v(lbp) - v(ltn) + v(lbn)
 * every level lies 50 mV or more from a threshold, so the expected residue uses
 * the ideal decision and a comparator slip shows as a residue error
 let worst = 0
 let wrong = 0
+let error_high = 0
+let count_high = 0
+let error_low = 0
+let count_low = 0
+let cm_worst = 0
 let conversion = 4
 while conversion < 12
   let t_hold = conversion * 100n + 97.5n
@@ -41,6 +50,23 @@ while conversion < 12
   if decision ne ideal
     let wrong = wrong + 1
   end
+  if ideal gt 0.5
+    let error_high = error_high + error
+    let count_high = count_high + 1
+  end
+  if ideal lt -0.5
+    let error_low = error_low + error
+    let count_low = count_low + 1
+  end
+
+  * output common mode at the end of P2
+  meas tran outp_end find v(outp) at=$&t_hold
+  meas tran outn_end find v(outn) at=$&t_hold
+  meas tran vcm_end find v(vcm) at=$&t_hold
+  let cm_error = (outp_end + outn_end) / 2 - vcm_end
+  if abs(cm_error) gt abs(cm_worst)
+    let cm_worst = cm_error
+  end
   let conversion = conversion + 1
 end
 
@@ -51,5 +77,11 @@ let power_mw = -supply_current * supply_voltage * 1000
 echo "residue_error_mv = $&residue_error_mv"
 echo "wrong_decisions = $&wrong"
 echo "power_mw = $&power_mw"
+
+* DAC step error: half the difference of the mean residue errors at D = +1 and D = -1
+let dac_step_error_mv = (error_high / count_high - error_low / count_low) / 2 * 1000
+let output_cm_p2_error_mv = cm_worst * 1000
+echo "dac_step_error_mv = $&dac_step_error_mv"
+echo "output_cm_p2_error_mv = $&output_cm_p2_error_mv"
 .endc
 .end
