@@ -3,9 +3,8 @@
 .subckt avemdac_bias VDD VSS IBIAS VBP VBPC VBN VBNC VCMX
 
 * Every replica is four fingers of the OTA device that it sets (2.5 uA a finger), so
-* each gate voltage tracks that device across corners. The folding node then sits at
-* the drop across XRnfold, and the PMOS cascode sources sit the drop across XRptop
-* below VDD.
+* each gate voltage tracks that device across corners. The PMOS cascode sources sit
+* the drop across XRptop below VDD.
 
 * bench current
 * Each copy is a self-cascode (a long device over the replica), so that its current
@@ -32,8 +31,11 @@ XMpsrcn NSFEED VBP VDD VDD sg13_lv_pmos w=20u l=1u ng=4 $ PMOS source replica, 1
 XMpcasn VBN VBPC NSFEED VDD sg13_lv_pmos w=8u l=0.5u ng=4 $ PMOS cascode replica; L from the device sweep
 
 * NMOS cascode gate
-XMncdiode VBNC VBNC NFOLD VSS sg13_lv_nmos w=6u l=1u ng=4 $ NMOS cascode replica, 10 uA; L from the device sweep
-XRnfold NFOLD VSS VSS rppd w=0.5u l=41.5u $ 21 kohm, 0.21 V of drain room for the NMOS sinks
+* A narrow diode at the cascode's length puts VBNC one cascode VGS above a folding
+* node that follows the sink's vdsat, 19 to 34 mV above it over the corners. A
+* resistor drop of 0.21 V held the sinks with 12 to 100 mV to spare and cost the
+* cascode its saturation at a 0.35 V output at 105 C.
+XMncdiode VBNC VBNC VSS VSS sg13_lv_nmos w=0.8u l=1u $ 7.5 times the cascode's current density; W from a sweep of 0.6 to 1.5 um
 
 * NMOS sink gate, self-biased through its cascode
 XMncas VBN VBNC NSTACK VSS sg13_lv_nmos w=6u l=1u ng=4 $ NMOS cascode replica; L from the device sweep

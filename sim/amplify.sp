@@ -3,6 +3,7 @@
 
 .param decision=0
 .param code=32
+.param swing=0
 
 * supply and static levels
 vdd vdd 0 {vdd}
@@ -65,10 +66,14 @@ xcapnet vdd 0 inp inn xp xn loadp loadn vrefp vrefn vcm vcmx
 + bit0 bit1 bit2 bit3 bit4 bit5 bitb0 bitb1 bitb2 bitb3 bitb4 bitb5
 + bitb0 bitb1 bitb2 bitb3 bitb4 bitb5 bit0 bit1 bit2 bit3 bit4 bit5
 + avemdac_capnet
-xamp vdd 0 xp xn outp outn vcm vbp vbpc vbn vbnc 0 high high 0
+xamp vdd_amp 0 xp xn outp outn vcm vbp vbpc vbn vbnc 0 high high 0
 + bnoutp bnoutn ngatep ngaten bpoutp bpoutn pgatep pgaten
 + cmout cmgate bncmout bncmgate bpcmout bpcmgate
 + avemdac_amp
+
+* amplifier supply, read as the operating-point witness of its current
+* The extracted core has no device names to probe, so the decks read the current here.
+Vampsupply vdd vdd_amp 0
 
 * loop joins
 * Each is a zero-volt source with its positive end on the driven side, so that the
@@ -104,11 +109,13 @@ xload_bn lbn high nextcm 0 sg13_lv_nmos w=2u l=0.13u
 * do for either. The input-pair gate current (16 pA at tt, 60 pA at fast_hot) would
 * lift each summing node by 16 mV to 60 mV, and the CMFB's own anchor, which ties
 * CMOUT to VBN through several Mohm, would win and leave the output common mode with
-* no DC feedback.
+* no DC feedback. A nonzero swing holds each output that far from VCM, OUTP above.
 Ecfp loadp cfp vcm vcmx 1
-Lcfp cfp xp 1g
+Vswingp cfp cfswp {swing}
+Lcfp cfswp xp 1g
 Ecfn loadn cfn vcm vcmx 1
-Lcfn cfn xn 1g
+Vswingn cfswn cfn {swing}
+Lcfn cfswn xn 1g
 Rtp xcapnet.tp vcmx 1g noisy=0
 Rtn xcapnet.tn vcmx 1g noisy=0
 Bcmref cmref 0 v = (v(outp) + v(outn)) / 2 - v(vcm) + v(vbn)

@@ -20,12 +20,12 @@ op
 let output_cm = (v(outp) + v(outn)) / 2
 let output_cm_error_mv = (output_cm - v(vcm)) * 1000
 let summing = (v(xp) + v(xn)) / 2
-let tail_ua = @n.xamp.xota.xmtail.nsg13_lv_pmos[ids] * 1e6
+let amp_supply_ua = i(vampsupply) * 1e6
 let witness = v(witness)
 echo "op_output_cm_v = $&output_cm"
 echo "op_output_cm_error_mv = $&output_cm_error_mv"
 echo "op_summing_node_v = $&summing"
-echo "op_tail_current_ua = $&tail_ua"
+echo "op_amp_supply_current_ua = $&amp_supply_ua"
 * figures count only at a true DC solution with the output common mode within 10 mV of VCM
 let op_bad = (abs(output_cm_error_mv) gt 10) + (witness lt 0.99)
 
