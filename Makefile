@@ -25,7 +25,7 @@ signoff:
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
 
-test: pytest signoff
+test: layout pytest signoff
 
 # device table that every length in design/ was chosen from
 devices:
@@ -37,6 +37,17 @@ design-benches:
 	for bench in switches comparator op; do \
 	  signoff sim signoff/avemdac.toml $$bench --corner tt,slow_cold || exit 1; \
 	done
+
+# the core's layout, drawn by its script into build/gds/avemdac_amp.gds
+.PHONY: layout layout-png
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+
+layout:
+	$(KLAYOUT) -r layout/avemdac_amp.py
+
+# generates doc/avemdac_amp.png from the layout
+layout-png: layout
+	$(KLAYOUT) -r layout/avemdac_amp_png.py
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

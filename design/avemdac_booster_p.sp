@@ -43,10 +43,4 @@ XMcmdummy CMDUMMY CMDUMMY VSS VSS sg13_lv_nmos w=1.5u l=1u $ as XMcmdiode
 XCcompp OUTP VSS cap_cmim w=4.4u l=4.4u mm_ok=1 $ 30 fF
 XCcompn OUTN VSS cap_cmim w=4.4u l=4.4u mm_ok=1 $ 30 fF
 
-* wiring
-Cwfoldp FOLDP VSS 2f $ wire estimate
-Cwfoldn FOLDN VSS 2f $ wire estimate
-Cwoutp OUTP VSS 5f $ wire estimate
-Cwoutn OUTN VSS 5f $ wire estimate
-
 .ends avemdac_booster_p

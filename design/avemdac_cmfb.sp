@@ -40,11 +40,4 @@ XManchor2 ANCHOR1 VDD ANCHOR2 VSS sg13_lv_nmos w=0.15u l=10u $ as XManchor1
 XManchor3 ANCHOR2 VDD ANCHOR3 VSS sg13_lv_nmos w=0.15u l=10u $ as XManchor1
 XManchor4 ANCHOR3 VDD VBN VSS sg13_lv_nmos w=0.15u l=10u $ as XManchor1
 
-* plate parasitics
-Cpsense CMOUT VSS 2f $ wire estimate
-Cprbotp RBOTP VSS 1f $ wire estimate
-Cprbotn RBOTN VSS 1f $ wire estimate
-Cprtopp RTOPP VSS 1f $ wire estimate
-Cprtopn RTOPN VSS 1f $ wire estimate
-
 .ends avemdac_cmfb

@@ -24,13 +24,4 @@ XMsinkn FOLDN VBN VSS VSS sg13_lv_nmos w=48u l=1u ng=32 $ as XMsinkp
 XMcmp FOLDP CMGATE VSS VSS sg13_lv_nmos w=48u l=1u ng=32 $ same density as XMsinkp, so its nominal gate is VBN
 XMcmn FOLDN CMGATE VSS VSS sg13_lv_nmos w=48u l=1u ng=32 $ as XMcmp
 
-* wiring
-Cwtail TAIL VSS 5f $ wire estimate
-Cwfoldp FOLDP VSS 8f $ wire estimate
-Cwfoldn FOLDN VSS 8f $ wire estimate
-Cwtopp TOPP VSS 8f $ wire estimate
-Cwtopn TOPN VSS 8f $ wire estimate
-Cwoutp OUTP VSS 15f $ wire estimate
-Cwoutn OUTN VSS 15f $ wire estimate
-
 .ends avemdac_ota

@@ -1,0 +1,688 @@
+# avemdac_amp layout: run with klayout -zz -r layout/avemdac_amp.py
+
+import math
+import os
+
+import klayout.db as db
+
+# device sizes (type, total w in um, l in um, fingers), as in design/
+SIZES = {
+    "ota.tail": ("pmos", 320, 1.0, 64),
+    "ota.inp": ("pmos", 24, 0.3, 4),
+    "ota.inn": ("pmos", 24, 0.3, 4),
+    "ota.srcp": ("pmos", 160, 1.0, 32),
+    "ota.srcn": ("pmos", 160, 1.0, 32),
+    "ota.pcasp": ("pmos", 64, 0.5, 32),
+    "ota.pcasn": ("pmos", 64, 0.5, 32),
+    "ota.ncasp": ("nmos", 48, 1.0, 32),
+    "ota.ncasn": ("nmos", 48, 1.0, 32),
+    "ota.sinkp": ("nmos", 48, 1.0, 32),
+    "ota.sinkn": ("nmos", 48, 1.0, 32),
+    "ota.cmp": ("nmos", 48, 1.0, 32),
+    "ota.cmn": ("nmos", 48, 1.0, 32),
+
+    "bn.tail": ("pmos", 40, 1.0, 8),
+    "bn.tailcas": ("pmos", 16, 0.5, 8),
+    "bn.inp": ("pmos", 12, 0.3, 2),
+    "bn.inn": ("pmos", 12, 0.3, 2),
+    "bn.sinkp": ("nmos", 9, 1.0, 6),
+    "bn.sinkn": ("nmos", 9, 1.0, 6),
+    "bn.ncasp": ("nmos", 3, 1.0, 2),
+    "bn.ncasn": ("nmos", 3, 1.0, 2),
+    "bn.srcp": ("pmos", 5, 1.0, 1),
+    "bn.srcn": ("pmos", 5, 1.0, 1),
+    "bn.cmp": ("pmos", 5, 1.0, 1),
+    "bn.cmn": ("pmos", 5, 1.0, 1),
+    "bn.pcasp": ("pmos", 4, 0.5, 2),
+    "bn.pcasn": ("pmos", 4, 0.5, 2),
+    "bn.cmtaila": ("nmos", 1.5, 1.0, 1),
+    "bn.cmtailb": ("nmos", 1.5, 1.0, 1),
+    "bn.cmoutp": ("nmos", 2, 1.0, 1),
+    "bn.cmrefa": ("nmos", 2, 1.0, 1),
+    "bn.cmoutn": ("nmos", 2, 1.0, 1),
+    "bn.cmrefb": ("nmos", 2, 1.0, 1),
+    "bn.cmdiode": ("pmos", 5, 1.0, 1),
+    "bn.cmdummy": ("pmos", 5, 1.0, 1),
+
+    "bp.tail": ("nmos", 6, 1.0, 4),
+    "bp.tailcas": ("nmos", 6, 1.0, 4),
+    "bp.inp": ("nmos", 8, 0.5, 2),
+    "bp.inn": ("nmos", 8, 0.5, 2),
+    "bp.srcp": ("pmos", 20, 1.0, 4),
+    "bp.srcn": ("pmos", 20, 1.0, 4),
+    "bp.pcasp": ("pmos", 4, 0.5, 2),
+    "bp.pcasn": ("pmos", 4, 0.5, 2),
+    "bp.ncasp": ("nmos", 3, 1.0, 2),
+    "bp.ncasn": ("nmos", 3, 1.0, 2),
+    "bp.sinkp": ("nmos", 1.5, 1.0, 1),
+    "bp.sinkn": ("nmos", 1.5, 1.0, 1),
+    "bp.cmp": ("nmos", 1.5, 1.0, 1),
+    "bp.cmn": ("nmos", 1.5, 1.0, 1),
+    "bp.cmtaila": ("pmos", 5, 1.0, 1),
+    "bp.cmtailb": ("pmos", 5, 1.0, 1),
+    "bp.cmoutp": ("pmos", 4, 1.0, 1),
+    "bp.cmrefa": ("pmos", 4, 1.0, 1),
+    "bp.cmoutn": ("pmos", 4, 1.0, 1),
+    "bp.cmrefb": ("pmos", 4, 1.0, 1),
+    "bp.cmdiode": ("nmos", 1.5, 1.0, 1),
+    "bp.cmdummy": ("nmos", 1.5, 1.0, 1),
+
+    "cm.resetp": ("nmos", 2, 0.5, 1),
+    "cm.resetn": ("nmos", 2, 0.5, 1),
+    "cm.refvcmp": ("nmos", 1, 0.5, 1),
+    "cm.refvcmn": ("nmos", 1, 0.5, 1),
+    "cm.refvbnp": ("nmos", 1, 0.5, 1),
+    "cm.refvbnn": ("nmos", 1, 0.5, 1),
+    "cm.shoutnp": ("nmos", 1, 0.5, 1),
+    "cm.shoutnn": ("nmos", 1, 0.5, 1),
+    "cm.shoutpp": ("pmos", 5, 0.5, 1),
+    "cm.shoutpn": ("pmos", 5, 0.5, 1),
+    "cm.shcmp": ("nmos", 1, 0.5, 1),
+    "cm.shcmn": ("nmos", 1, 0.5, 1),
+    "cm.anchor1": ("nmos", 0.15, 10.0, 1),
+    "cm.anchor2": ("nmos", 0.15, 10.0, 1),
+    "cm.anchor3": ("nmos", 0.15, 10.0, 1),
+    "cm.anchor4": ("nmos", 0.15, 10.0, 1),
+}
+
+# MIM capacitors (w = l in um)
+CAPS = {
+    "bn.ccompp": 4.4,
+    "bn.ccompn": 4.4,
+    "bp.ccompp": 4.4,
+    "bp.ccompn": 4.4,
+    "cm.csensep": 8.1,
+    "cm.csensen": 8.1,
+    "cm.crefp": 5.72,
+    "cm.crefn": 5.72,
+}
+
+# drain, gate, source
+TERMINALS = {
+    "ota.tail": ("ota.TAIL", "VBP", "VDD"),
+    "ota.inp": ("FOLDP", "XP", "ota.TAIL"),
+    "ota.inn": ("FOLDN", "XN", "ota.TAIL"),
+    "ota.srcp": ("TOPP", "VBP", "VDD"),
+    "ota.srcn": ("TOPN", "VBP", "VDD"),
+    "ota.pcasp": ("OUTP", "PGATEP", "TOPP"),
+    "ota.pcasn": ("OUTN", "PGATEN", "TOPN"),
+    "ota.ncasp": ("OUTP", "NGATEP", "FOLDP"),
+    "ota.ncasn": ("OUTN", "NGATEN", "FOLDN"),
+    "ota.sinkp": ("FOLDP", "VBN", "VSS"),
+    "ota.sinkn": ("FOLDN", "VBN", "VSS"),
+    "ota.cmp": ("FOLDP", "CMGATE", "VSS"),
+    "ota.cmn": ("FOLDN", "CMGATE", "VSS"),
+
+    "bn.tail": ("bn.TAILSRC", "VBP", "VDD"),
+    "bn.tailcas": ("bn.TAIL", "VBPC", "bn.TAILSRC"),
+    "bn.inp": ("bn.FOLDP", "FOLDP", "bn.TAIL"),
+    "bn.inn": ("bn.FOLDN", "FOLDN", "bn.TAIL"),
+    "bn.sinkp": ("bn.FOLDP", "VBN", "VSS"),
+    "bn.sinkn": ("bn.FOLDN", "VBN", "VSS"),
+    "bn.ncasp": ("BNOUTP", "VBNC", "bn.FOLDP"),
+    "bn.ncasn": ("BNOUTN", "VBNC", "bn.FOLDN"),
+    "bn.srcp": ("bn.TOPP", "VBP", "VDD"),
+    "bn.srcn": ("bn.TOPN", "VBP", "VDD"),
+    "bn.cmp": ("bn.TOPP", "BNCMGATE", "VDD"),
+    "bn.cmn": ("bn.TOPN", "BNCMGATE", "VDD"),
+    "bn.pcasp": ("BNOUTP", "VBPC", "bn.TOPP"),
+    "bn.pcasn": ("BNOUTN", "VBPC", "bn.TOPN"),
+    "bn.cmtaila": ("bn.CMTAILA", "VBN", "VSS"),
+    "bn.cmtailb": ("bn.CMTAILB", "VBN", "VSS"),
+    "bn.cmoutp": ("bn.CMDUMMY", "BNOUTP", "bn.CMTAILA"),
+    "bn.cmrefa": ("BNCMOUT", "VBNC", "bn.CMTAILA"),
+    "bn.cmoutn": ("bn.CMDUMMY", "BNOUTN", "bn.CMTAILB"),
+    "bn.cmrefb": ("BNCMOUT", "VBNC", "bn.CMTAILB"),
+    "bn.cmdiode": ("BNCMOUT", "BNCMOUT", "VDD"),
+    "bn.cmdummy": ("bn.CMDUMMY", "bn.CMDUMMY", "VDD"),
+
+    "bp.tail": ("bp.TAILSINK", "VBN", "VSS"),
+    "bp.tailcas": ("bp.TAIL", "VBNC", "bp.TAILSINK"),
+    "bp.inp": ("bp.FOLDP", "TOPP", "bp.TAIL"),
+    "bp.inn": ("bp.FOLDN", "TOPN", "bp.TAIL"),
+    "bp.srcp": ("bp.FOLDP", "VBP", "VDD"),
+    "bp.srcn": ("bp.FOLDN", "VBP", "VDD"),
+    "bp.pcasp": ("BPOUTP", "VBPC", "bp.FOLDP"),
+    "bp.pcasn": ("BPOUTN", "VBPC", "bp.FOLDN"),
+    "bp.ncasp": ("BPOUTP", "VBNC", "bp.BOTP"),
+    "bp.ncasn": ("BPOUTN", "VBNC", "bp.BOTN"),
+    "bp.sinkp": ("bp.BOTP", "VBN", "VSS"),
+    "bp.sinkn": ("bp.BOTN", "VBN", "VSS"),
+    "bp.cmp": ("bp.BOTP", "BPCMGATE", "VSS"),
+    "bp.cmn": ("bp.BOTN", "BPCMGATE", "VSS"),
+    "bp.cmtaila": ("bp.CMTAILA", "VBP", "VDD"),
+    "bp.cmtailb": ("bp.CMTAILB", "VBP", "VDD"),
+    "bp.cmoutp": ("bp.CMDUMMY", "BPOUTP", "bp.CMTAILA"),
+    "bp.cmrefa": ("BPCMOUT", "VBPC", "bp.CMTAILA"),
+    "bp.cmoutn": ("bp.CMDUMMY", "BPOUTN", "bp.CMTAILB"),
+    "bp.cmrefb": ("BPCMOUT", "VBPC", "bp.CMTAILB"),
+    "bp.cmdiode": ("BPCMOUT", "BPCMOUT", "VSS"),
+    "bp.cmdummy": ("bp.CMDUMMY", "bp.CMDUMMY", "VSS"),
+
+    "cm.resetp": ("OUTP", "P1D", "VCM"),
+    "cm.resetn": ("OUTN", "P1D", "VCM"),
+    "cm.refvcmp": ("cm.RTOPP", "P1D", "VCM"),
+    "cm.refvcmn": ("cm.RTOPN", "P1D", "VCM"),
+    "cm.refvbnp": ("cm.RBOTP", "P1D", "VBN"),
+    "cm.refvbnn": ("cm.RBOTN", "P1D", "VBN"),
+    "cm.shoutnp": ("cm.RTOPP", "P2D", "OUTP"),
+    "cm.shoutnn": ("cm.RTOPN", "P2D", "OUTN"),
+    "cm.shoutpp": ("cm.RTOPP", "P2DB", "OUTP"),
+    "cm.shoutpn": ("cm.RTOPN", "P2DB", "OUTN"),
+    "cm.shcmp": ("cm.RBOTP", "P2D", "CMOUT"),
+    "cm.shcmn": ("cm.RBOTN", "P2D", "CMOUT"),
+    "cm.anchor1": ("CMOUT", "VDD", "cm.ANCHOR1"),
+    "cm.anchor2": ("cm.ANCHOR1", "VDD", "cm.ANCHOR2"),
+    "cm.anchor3": ("cm.ANCHOR2", "VDD", "cm.ANCHOR3"),
+    "cm.anchor4": ("cm.ANCHOR3", "VDD", "VBN"),
+}
+
+# top plate, bottom plate
+CAP_TERMINALS = {
+    "bn.ccompp": ("BNOUTP", "VSS"),
+    "bn.ccompn": ("BNOUTN", "VSS"),
+    "bp.ccompp": ("BPOUTP", "VSS"),
+    "bp.ccompn": ("BPOUTN", "VSS"),
+    "cm.csensep": ("OUTP", "CMOUT"),
+    "cm.csensen": ("OUTN", "CMOUT"),
+    "cm.crefp": ("cm.RTOPP", "cm.RBOTP"),
+    "cm.crefn": ("cm.RTOPN", "cm.RBOTN"),
+}
+
+# pieces that each device is cut into for interleaving
+SPLIT = {
+    "ota.tail": 4, "ota.inp": 2, "ota.inn": 2,
+    "ota.srcp": 2, "ota.srcn": 2, "ota.pcasp": 2, "ota.pcasn": 2,
+    "ota.ncasp": 2, "ota.ncasn": 2, "ota.sinkp": 2, "ota.sinkn": 2,
+    "ota.cmp": 2, "ota.cmn": 2,
+    "bn.inp": 2, "bn.inn": 2, "bp.inp": 2, "bp.inn": 2,
+}
+
+PORTS = ("VDD VSS XP XN OUTP OUTN VCM VBP VBPC VBN VBNC P1D P1DB P2D P2DB "
+         "BNOUTP BNOUTN NGATEP NGATEN BPOUTP BPOUTN PGATEP PGATEN "
+         "CMOUT CMGATE BNCMOUT BNCMGATE BPCMOUT BPCMGATE").split()
+
+# inner nets that the benches probe
+PROBES = ["FOLDP", "FOLDN", "TOPP", "TOPN"]
+
+# Rows from bottom to top: block, well net of each segment (None for NMOS),
+# and the pieces. "dummy" takes the size of its neighbour and is shorted to
+# the segment's rail, so LVS drops it.
+ROWS = [
+    ("ota", [(None, ["dummy", "ota.sinkp", "ota.sinkn", "ota.sinkn", "ota.sinkp", "dummy"])]),
+    ("ota", [(None, ["dummy", "ota.cmp", "ota.cmn", "ota.cmn", "ota.cmp", "dummy"])]),
+    ("ota", [(None, ["dummy", "ota.ncasp", "ota.ncasn", "ota.ncasn", "ota.ncasp", "dummy"])]),
+    ("ota", [("VDD", ["dummy", "ota.pcasp", "ota.pcasn", "ota.pcasn", "ota.pcasp", "dummy"])]),
+    ("ota", [("VDD", ["dummy", "ota.srcp", "ota.srcn", "ota.srcn", "ota.srcp", "dummy"])]),
+    ("ota", [("VDD", ["dummy", "ota.tail", "ota.tail", "ota.tail", "ota.tail", "dummy"])]),
+    ("input", [("ota.TAIL", ["dummy", "ota.inp", "ota.inn", "dummy"])]),
+    ("input", [("ota.TAIL", ["dummy", "ota.inn", "ota.inp", "dummy"])]),
+    ("bn", [(None, ["bn.cmtaila", "bn.cmoutp", "bn.cmrefa", "bn.ncasp", "bn.sinkp",
+                    "bn.sinkn", "bn.ncasn", "bn.cmrefb", "bn.cmoutn", "bn.cmtailb"])]),
+    ("bn", [("bn.TAIL", ["dummy", "bn.inp", "bn.inn", "bn.inn", "bn.inp", "dummy"])]),
+    ("bn", [("VDD", ["bn.cmdiode", "bn.srcp", "bn.cmp", "bn.pcasp", "bn.tail",
+                     "bn.tailcas", "bn.pcasn", "bn.cmn", "bn.srcn", "bn.cmdummy"])]),
+    ("bp", [(None, ["dummy", "bp.inp", "bp.inn", "bp.inn", "bp.inp", "dummy"])]),
+    ("bp", [(None, ["bp.cmdiode", "bp.sinkp", "bp.cmp", "bp.ncasp", "bp.tail",
+                    "bp.tailcas", "bp.ncasn", "bp.cmn", "bp.sinkn", "bp.cmdummy"])]),
+    ("bp", [("VDD", ["bp.cmtaila", "bp.srcp", "bp.pcasp", "bp.pcasn", "bp.srcn", "bp.cmtailb"])]),
+    ("bp", [("bp.CMTAILA", ["bp.cmoutp", "bp.cmrefa"]), ("bp.CMTAILB", ["bp.cmrefb", "bp.cmoutn"])]),
+    ("cmfb", [(None, ["cm.anchor1", "cm.anchor2", "cm.resetp", "cm.refvcmp", "cm.refvbnp",
+                      "cm.shoutnp", "cm.shcmp", "cm.shcmn", "cm.shoutnn", "cm.refvbnn",
+                      "cm.refvcmn", "cm.resetn", "cm.anchor3", "cm.anchor4"])]),
+    ("cmfb", [("VDD", ["cm.shoutpp", "cm.shoutpn"])]),
+]
+
+CAP_ROW = ["bp.ccompp", "bn.ccompp", "cm.crefp", "cm.csensep",
+           "cm.csensen", "cm.crefn", "bn.ccompn", "bp.ccompn"]
+
+# blocks inside a substrate guard ring
+GUARDED = ["input", "bn", "bp"]
+
+OUT = "build/gds/avemdac_amp.gds"
+
+# layers (layer, datatype)
+ACTIV, GATPOLY, CONT, METAL1, PSD, NWELL = (1, 0), (5, 0), (6, 0), (8, 0), (14, 0), (31, 0)
+VIA1, METAL2, VIA2, METAL3, VIA3, METAL4 = (19, 0), (10, 0), (29, 0), (30, 0), (49, 0), (50, 0)
+VIA4, METAL5, TOPVIA1, TOPMETAL1 = (66, 0), (67, 0), (125, 0), (126, 0)
+PIN = {METAL3: (30, 2), METAL4: (50, 2)}
+TEXT = {METAL3: (30, 25), METAL4: (50, 25)}
+
+# routing pitches in um
+TRACK = 0.7
+SPINE = 0.8
+WIRE = 0.3
+UNIT_GAP = 1.2
+SEGMENT_GAP = 3.0
+
+layout = db.Layout()
+layout.dbu = 0.001
+layout.technology_name = "sg13g2"
+top = layout.create_cell("avemdac_amp")
+
+
+def layer(spec):
+    return layout.layer(*spec)
+
+
+def box(cell, spec, x0, y0, x1, y1):
+    cell.shapes(layer(spec)).insert(db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+
+def square(cell, spec, x, y, size):
+    box(cell, spec, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def fmt(value):
+    return "%gu" % value
+
+
+def shapes_of(cell, spec):
+    region = db.Region(cell.begin_shapes_rec(layer(spec)))
+    return sorted((poly.bbox().to_dtype(layout.dbu) for poly in region.merged().each()),
+                  key=lambda b: b.left)
+
+
+# one piece: a kit transistor with its gate joined above, drains joined
+# above that, and sources joined below
+pieces = {}
+
+
+def piece(kind, width, length, fingers):
+    key = (kind, width, length, fingers)
+    if key in pieces:
+        return pieces[key]
+    device = layout.create_cell(kind, "SG13_dev",
+                                {"w": fmt(width), "l": fmt(length), "ng": fingers})
+    cell = layout.create_cell("%s_w%g_l%g_ng%d" % (kind, width, length, fingers))
+    cell.insert(db.CellInstArray(device.cell_index(), db.Trans()))
+    active = db.Region(device.begin_shapes_rec(layer(ACTIV))).bbox().to_dtype(layout.dbu)
+    strips = shapes_of(device, METAL1)
+    gates = shapes_of(device, GATPOLY)
+    height = active.top
+
+    # gate bar and its contact on the left
+    bar = (height + 0.10, height + 0.50)
+    box(cell, GATPOLY, -0.75, bar[0], gates[-1].right, bar[1])
+    gate_y = (bar[0] + bar[1]) / 2
+    square(cell, CONT, -0.54, gate_y, 0.16)
+    square(cell, METAL1, -0.54, gate_y, 0.36)
+    square(cell, VIA1, -0.54, gate_y, 0.19)
+    square(cell, METAL2, -0.54, gate_y, WIRE)
+
+    # drains up, sources down
+    drains = strips[1::2]
+    sources = strips[0::2]
+    drain_y = height + 0.85
+    for strip in drains:
+        box(cell, METAL1, strip.left, strip.top - 0.01, strip.right, drain_y + 0.15)
+    drain_x = drains[len(drains) // 2].center().x
+    box(cell, METAL1, min(drains[0].left, drain_x - 0.2), drain_y - 0.15,
+        max(drains[-1].right, drain_x + 0.2), drain_y + 0.15)
+    square(cell, VIA1, drain_x, drain_y, 0.19)
+    square(cell, METAL2, drain_x, drain_y, WIRE)
+
+    source_y = -0.55
+    for strip in sources:
+        box(cell, METAL1, strip.left, source_y - 0.15, strip.right, strip.bottom + 0.01)
+    source_x = sources[len(sources) // 2].center().x
+    box(cell, METAL1, min(sources[0].left, source_x - 0.2), source_y - 0.15,
+        max(sources[-1].right, source_x + 0.2), source_y + 0.15)
+    square(cell, VIA1, source_x, source_y, 0.19)
+    square(cell, METAL2, source_x, source_y, WIRE)
+
+    result = {
+        "cell": cell,
+        "left": -0.75,
+        "right": active.right,
+        "top": drain_y + 0.15,
+        "active": active,
+        "gate": (-0.54, gate_y),
+        "drain": (drain_x, drain_y),
+        "source": (source_x, source_y),
+    }
+    pieces[key] = result
+    return result
+
+
+def cap_cell(size):
+    key = ("cmim", size)
+    if key in pieces:
+        return pieces[key]
+    device = layout.create_cell("cmim", "SG13_dev", {"w": fmt(size), "l": fmt(size)})
+    cell = layout.create_cell("cmim_%g" % size)
+    cell.insert(db.CellInstArray(device.cell_index(), db.Trans()))
+
+    # top plate out to the right, down to Metal4
+    pad_x = size + 0.6 + 0.3 + 0.4
+    pad_y = 0.9
+    box(cell, TOPMETAL1, 0.31, pad_y - 0.82, pad_x + 0.82, pad_y + 0.82)
+    square(cell, METAL5, pad_x, pad_y, 0.8)
+    square(cell, TOPVIA1, pad_x, pad_y, 0.42)
+    square(cell, VIA4, pad_x, pad_y, 0.19)
+    square(cell, METAL4, pad_x, pad_y, WIRE)
+
+    # bottom plate down to Metal4 below the MIM
+    bottom_x, bottom_y = size / 2, -0.3
+    square(cell, VIA4, bottom_x, bottom_y, 0.19)
+    square(cell, METAL4, bottom_x, bottom_y, WIRE)
+
+    result = {
+        "cell": cell,
+        "left": -0.6,
+        "right": pad_x + 0.82,
+        "top": size + 0.6,
+        "toppin": (pad_x, pad_y),
+        "bottompin": (bottom_x, bottom_y),
+    }
+    pieces[key] = result
+    return result
+
+
+# terminals waiting for tracks: (net, x, y, layer of the stub)
+class Channel:
+    def __init__(self):
+        self.stubs = []
+        self.nets = []
+        self.y = {}
+
+    def add(self, net, x, y, metal=METAL2):
+        self.stubs.append((net, x, y, metal))
+        if net not in self.nets:
+            self.nets.append(net)
+
+
+def place(cell, spec, x, y, mirror):
+    trans = db.DCplxTrans(1, 180 if mirror else 0, mirror, x, y)
+    cell.insert(db.DCellInstArray(spec["cell"].cell_index(), trans))
+    return trans
+
+
+def tap_strip(cell, x0, x1, y, ntype):
+    box(cell, ACTIV, x0, y - 0.25, x1, y + 0.25)
+    if not ntype:
+        box(cell, PSD, x0 - 0.03, y - 0.28, x1 + 0.03, y + 0.28)
+    box(cell, METAL1, x0 + 0.02, y - 0.2, x1 - 0.02, y + 0.2)
+    x = x0 + 0.17
+    while x + 0.17 <= x1:
+        square(cell, CONT, x, y, 0.16)
+        x += 0.5
+
+
+def build_row(cell, segments):
+    """Draws one row with its bottom tap at y = 0 and returns its stubs."""
+    placed = []
+    for well, names in segments:
+        kind = "pmos" if well else "nmos"
+        specs = []
+        for index, name in enumerate(names):
+            if name == "dummy":
+                neighbour = names[index + 1] if index == 0 else names[index - 1]
+                _, width, length, fingers = SIZES[neighbour]
+                finger = width / fingers
+                specs.append((name, piece(kind, finger * 2, length, 2)))
+            else:
+                _, width, length, fingers = SIZES[name]
+                parts = SPLIT.get(name, 1)
+                specs.append((name, piece(kind, width / parts, length, fingers // parts)))
+        placed.append((well, specs))
+
+    # widths, centred on the mirror axis
+    total = 0
+    for number, (well, specs) in enumerate(placed):
+        total += sum(spec["right"] - spec["left"] for _, spec in specs)
+        total += UNIT_GAP * (len(specs) - 1)
+        if number:
+            total += SEGMENT_GAP
+    x = snap(-total / 2)
+    base = 1.6
+    up, down = [], []
+    top_y = 0
+    for number, (well, specs) in enumerate(placed):
+        rail = well if well else "VSS"
+        segment_left = x
+        for index, (name, spec) in enumerate(specs):
+            width = spec["right"] - spec["left"]
+            mirror = x + width / 2 > 0.001
+            origin = x + spec["right"] if mirror else x - spec["left"]
+            trans = place(cell, spec, snap(origin), base, mirror)
+            nets = (rail, rail, rail) if name == "dummy" else TERMINALS[name]
+            for net, key in zip(nets, ("drain", "gate", "source")):
+                point = trans * db.DPoint(*spec[key])
+                (down if key == "source" else up).append((net, point.x, point.y))
+            top_y = max(top_y, base + spec["top"])
+            x += width + UNIT_GAP
+        segment_right = x - UNIT_GAP
+
+        # body tie along the bottom, its stub at the left end
+        tap_left, tap_right = segment_left - 1.0, segment_right + 0.2
+        tap_strip(cell, tap_left, tap_right, 0, bool(well))
+        square(cell, VIA1, tap_left + 0.3, 0, 0.19)
+        square(cell, METAL2, tap_left + 0.3, 0, WIRE)
+        down.append((rail, tap_left + 0.3, 0))
+        if well:
+            box(cell, NWELL, tap_left - 0.4, -0.65, tap_right + 0.4, base + max(
+                spec["active"].top for _, spec in specs) + 0.4)
+        x += SEGMENT_GAP
+    return up, down, top_y
+
+
+def shifted(stubs, dy):
+    return [(net, x, y + dy) for net, x, y in stubs]
+
+
+# rows are drawn at y = 0 and moved into place
+channels = []
+extent = [0, 0]
+bands = {}
+first_down = {}
+rows_of = {}
+keepout = {}
+keepout_stubs = []
+y = 0.0
+previous_up = []
+ordered = [block for block, _ in ROWS]
+
+for number, (block, segments) in enumerate(ROWS):
+    row = layout.create_cell("row%d" % number)
+    up, down, height = build_row(row, segments)
+    bbox = row.dbbox()
+    extent = [min(extent[0], bbox.left), max(extent[1], bbox.right)]
+
+    # the previous row's up stubs, a guard-ring band where a guarded block
+    # starts or ends, then this row's down stubs
+    channel = Channel()
+    for net, x, stub_y in previous_up:
+        channel.add(net, x, stub_y)
+    for index, net in enumerate(channel.nets):
+        channel.y[net] = y + 0.9 + index * TRACK
+    y += 0.9 + len(channel.nets) * TRACK
+    boundary = number > 0 and ordered[number - 1] != block
+    if (number == 0 and block in GUARDED) or (boundary and (block in GUARDED or ordered[number - 1] in GUARDED)):
+        bands[number] = y + 0.8
+        y += 1.6
+    down_channel = Channel()
+    if block in GUARDED and block not in first_down:
+        first_down[block] = down_channel
+        down_channel.nets.append("VSS")
+    for net, x, stub_y in down:
+        down_channel.add(net, x, stub_y)
+    for index, net in enumerate(down_channel.nets):
+        down_channel.y[net] = y + 0.3 + index * TRACK
+    y += 0.3 + len(down_channel.nets) * TRACK + 1.55
+    top.insert(db.DCellInstArray(row.cell_index(), db.DCplxTrans(0, y)))
+    down_channel.stubs = [(net, x, stub_y + y, metal) for net, x, stub_y, metal in down_channel.stubs]
+    channels += [channel, down_channel]
+    rows_of.setdefault(block, []).append(bbox)
+    if any(name.endswith(".inp") for _, names in segments for name in names):
+        keepout.setdefault(block, []).append(
+            (bbox.left - 0.5, y + bbox.bottom, bbox.right + 0.5, y + bbox.top))
+    previous_up = shifted(up, y)
+    y += height
+
+# no spine over an input pair, nor between the two rows of the main one
+keepout = [(min(k[0] for k in boxes), min(k[1] for k in boxes),
+            max(k[2] for k in boxes), max(k[3] for k in boxes)) for boxes in keepout.values()]
+
+# last row's up channel, the caps' channel, then the caps
+channel = Channel()
+for net, x, stub_y in previous_up:
+    channel.add(net, x, stub_y)
+for index, net in enumerate(channel.nets):
+    channel.y[net] = y + 0.9 + index * TRACK
+y += 0.9 + len(channel.nets) * TRACK + 0.5
+channels.append(channel)
+
+cap_specs = [(name, cap_cell(CAPS[name])) for name in CAP_ROW]
+total = sum(spec["right"] - spec["left"] for _, spec in cap_specs) + 1.7 * (len(cap_specs) - 1)
+cap_channel = Channel()
+for name in CAP_ROW:
+    for net in CAP_TERMINALS[name]:
+        if net not in cap_channel.nets:
+            cap_channel.nets.append(net)
+for index, net in enumerate(cap_channel.nets):
+    cap_channel.y[net] = y + 0.3 + index * TRACK
+y += 0.3 + len(cap_channel.nets) * TRACK + 1.5
+x = snap(-total / 2)
+for name, spec in cap_specs:
+    width = spec["right"] - spec["left"]
+    mirror = x + width / 2 > 0.001
+    origin = x + spec["right"] if mirror else x - spec["left"]
+    trans = place(top, spec, snap(origin), y, mirror)
+    for net, key in zip(CAP_TERMINALS[name], ("toppin", "bottompin")):
+        point = trans * db.DPoint(*spec[key])
+        cap_channel.stubs.append((net, point.x, point.y, METAL4))
+        keepout_stubs.append((point.x, cap_channel.y[net], point.y))
+    x += width + 1.7
+channels.append(cap_channel)
+extent = [min(extent[0], -total / 2 - 1), max(extent[1], total / 2 + 1)]
+
+
+# guard rings
+def grid_contacts(x0, x1, y0, y1):
+    """Contacts on a 0.5 um grid along the side, so that rings sharing a side agree."""
+    along_x = x1 - x0 > y1 - y0
+    start, stop = (x0, x1) if along_x else (y0, y1)
+    position = (math.floor((start + 0.2) / 0.5) + 1) * 0.5
+    while position + 0.2 <= stop:
+        if along_x:
+            square(top, CONT, position, (y0 + y1) / 2, 0.16)
+        else:
+            square(top, CONT, (x0 + x1) / 2, position, 0.16)
+        position += 0.5
+
+
+def ring(x0, y0, x1, y1):
+    for bx0, by0, bx1, by1 in ((x0, y0, x1, y0 + 0.5), (x0, y1 - 0.5, x1, y1),
+                               (x0, y0, x0 + 0.5, y1), (x1 - 0.5, y0, x1, y1)):
+        box(top, ACTIV, bx0, by0, bx1, by1)
+        box(top, PSD, bx0 - 0.03, by0 - 0.03, bx1 + 0.03, by1 + 0.03)
+        box(top, METAL1, bx0, by0, bx1, by1)
+    for bx0, by0, bx1, by1 in ((x0, y0, x1, y0 + 0.5), (x0, y1 - 0.5, x1, y1)):
+        grid_contacts(bx0, bx1, by0, by1)
+    for bx0, by0, bx1, by1 in ((x0, y0 + 0.5, x0 + 0.5, y1 - 0.5), (x1 - 0.5, y0 + 0.5, x1, y1 - 0.5)):
+        grid_contacts(bx0, bx1, by0, by1)
+
+
+for block in GUARDED:
+    first = ordered.index(block)
+    last = len(ordered) - 1 - ordered[::-1].index(block)
+    left = snap(min(bbox.left for bbox in rows_of[block]) - 1.5)
+    right = snap(max(bbox.right for bbox in rows_of[block]) + 1.5)
+    bottom, upper = bands[first] - 0.25, bands[last + 1] + 0.25
+    ring(left, bottom, right, upper)
+    stub_x = left + 0.25
+    square(top, VIA1, stub_x, bands[first], 0.19)
+    square(top, METAL2, stub_x, bands[first], WIRE)
+    first_down[block].stubs.append(("VSS", stub_x, bands[first], METAL2))
+
+# tracks, stubs and vias
+# Each net that spans channels gets a Metal4 spine near the middle of its stubs.
+# Rows hold nothing above Metal2, so a spine may cross them, but none crosses
+# the input pair or another spine.
+reach = {}
+for channel in channels:
+    for net in channel.nets:
+        xs = [x for n, x, _, _ in channel.stubs if n == net]
+        low, high, points = reach.get(net, (channel.y[net], channel.y[net], []))
+        reach[net] = (min(low, channel.y[net]), max(high, channel.y[net]), points + xs)
+
+taken = [(x, low - 1.0, high + 1.0) for x, low, high in keepout_stubs]
+spines = {}
+for net in sorted(reach, key=lambda name: reach[name][0] - reach[name][1]):
+    low, high, points = reach[net]
+    if low == high:
+        continue
+    wanted = snap(sum(points) / len(points))
+    for step in range(400):
+        x = wanted + (step + 1) // 2 * SPINE * (1 if step % 2 else -1)
+        blocked = any(abs(x - other) < SPINE and low < upper + 0.5 and high > lower - 0.5
+                      for other, lower, upper in taken)
+        blocked = blocked or any(x0 < x < x1 and low < y1 and high > y0 for x0, y0, x1, y1 in keepout)
+        if not blocked:
+            break
+    spines[net] = x
+    taken.append((x, low, high))
+left_x = extent[0] - 1.5
+
+spans = {}
+for channel in channels:
+    for net in channel.nets:
+        track_y = channel.y[net]
+        xs = [x for n, x, _, _ in channel.stubs if n == net]
+        if net in spines:
+            xs.append(spines[net])
+        x0, x1 = min(xs) - 0.2, max(xs) + 0.2
+        if x1 - x0 < 0.6:
+            x1 = x0 + 0.6
+        box(top, METAL3, x0, track_y - WIRE / 2, x1, track_y + WIRE / 2)
+        spans.setdefault(net, []).append((x0, x1, track_y))
+        if net in spines:
+            square(top, VIA3, spines[net], track_y, 0.19)
+    for net, x, sy, metal in channel.stubs:
+        track_y = channel.y[net]
+        box(top, metal, x - WIRE / 2, min(sy, track_y) - WIRE / 2, x + WIRE / 2, max(sy, track_y) + WIRE / 2)
+        square(top, VIA2 if metal == METAL2 else VIA3, x, track_y, 0.19)
+
+for net, x in spines.items():
+    ys = [span[2] for span in spans[net]]
+    box(top, METAL4, x - WIRE / 2, min(ys) - WIRE / 2, x + WIRE / 2, max(ys) + WIRE / 2)
+
+
+# labels
+def label(net, pin):
+    global left_x
+    if net not in spans:
+        # a port that the schematic leaves open gets a piece of its own
+        x = left_x
+        left_x -= SPINE
+        box(top, METAL4, x - WIRE / 2, -1.0, x + WIRE / 2, 0)
+        spines[net] = x
+        spans[net] = [(x, x, -1.0), (x, x, 0)]
+    if net in spines:
+        ys = [span[2] for span in spans[net]]
+        x, yy, metal = spines[net], (min(ys) + max(ys)) / 2, METAL4
+    else:
+        x0, x1, yy = spans[net][0]
+        x, metal = (x0 + x1) / 2, METAL3
+    spec = PIN[metal] if pin else TEXT[metal]
+    if pin:
+        square(top, spec, x, yy, WIRE)
+    top.shapes(layer(spec)).insert(db.DText(net, db.DTrans(db.DVector(x, yy))))
+
+
+for net in PORTS:
+    label(net, True)
+for net in PROBES:
+    label(net, False)
+
+top.flatten(True)
+os.makedirs(os.path.dirname(OUT), exist_ok=True)
+options = db.SaveLayoutOptions()
+options.select_cell(top.cell_index())
+layout.write(OUT, options)
+print("wrote %s, %.1f x %.1f um" % (OUT, top.dbbox().width(), top.dbbox().height()))
