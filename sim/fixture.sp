@@ -23,7 +23,12 @@ xload_pn outn p2b ltn vddb sg13_lv_pmos w=20u l=0.3u
 xload_cn ltn lbn cap_cmim w=18.2u l=18.2u mm_ok=1
 xload_bn lbn p2e nextcm 0 sg13_lv_nmos w=2u l=0.13u
 
-* starting guess near the steady state
-* A .nodeset, not a .ic: forcing these nodes left one mismatch sample with no
-* operating point at all.
-.nodeset v(outp)=0.55 v(outn)=0.55 v(ltp)=0.55 v(ltn)=0.55 v(lbp)=0.3 v(lbn)=0.3
+* next stage's amplify phase, during our P1
+* Both plates go to the next stage's common level, as its own switches would take
+* them. Without a path here the plates float in P1, and at slow_cold the operating
+* point failed for six of eight mismatch seeds.
+xload_rtp ltp p1 nextcm 0 sg13_lv_nmos w=2u l=0.13u
+xload_rbp lbp p1 nextcm 0 sg13_lv_nmos w=2u l=0.13u
+xload_rtn ltn p1 nextcm 0 sg13_lv_nmos w=2u l=0.13u
+xload_rbn lbn p1 nextcm 0 sg13_lv_nmos w=2u l=0.13u
+
