@@ -7,15 +7,21 @@ back end resolves 9 bits over 0.8 V (1.5625 mV), which is too coarse for a
 inputs stepped across one back-end step and the gain is the least-squares
 slope through all of them. The stage adds about 0.3 mV rms of its own noise to
 each residue, so a level takes 256 conversions before the gain is good to a
-fraction of one trim step. A higher trim code lowers the gain by one
-characterised step per code. The code is checked with a further set of
-conversions at 0.20 V, where the residue moves most with gain, against the
-reading at the same input before trim, so the offset of the stage cancels. The
-check allows one trim step plus four standard errors of the gain, taken from
-the scatter of the readings about the fitted line.
+fraction of one trim step.
+
+A higher trim code lowers the gain, but not by a constant step: the gain is
+1 + Cs / (Cf + code d), so the step shrinks by about 8% from code 0 to code 63.
+The gain is therefore read the same way at codes 0, 32 and 63, and a quadratic
+through those three gains is the step law from which the code and its predicted
+gain are taken. A code beyond 0 or 63 is clamped. The code is checked with a
+further set of conversions at 0.20 V, where the residue moves most with gain,
+against the reading at the same input before trim, so the offset of the stage
+cancels. The check allows one trim step plus four standard errors of the gain,
+taken from the scatter of the readings about the fitted line, and the part
+fails whenever the verified gain error lies beyond 0.1%, whatever the code.
 """
 
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 import math
 
 VREF = 0.4
@@ -24,7 +30,9 @@ BACKEND_BITS = 9
 BACKEND_SPAN = 0.8
 CODE_RESET = 32
 CODE_MAX = 63
+LAW_CODES = (0, 32, 63)
 STEP_PCT = 0.03125
+LIMIT_PCT = 0.1
 LEVELS = (0.20, 0.36)
 VERIFY_LEVEL = 0.20
 STEPS = 256
@@ -90,16 +98,73 @@ def gain_error_pct(gain):
     return (gain / 2.0 - 1.0) * 100.0
 
 
+def clamp(code):
+    return min(max(code, 0), CODE_MAX)
+
+
 def code_for(gain, code_now=CODE_RESET, step_pct=STEP_PCT):
-    """Trim code that brings the gain measured at code_now nearest to two."""
+    """Code that brings the gain measured at code_now nearest to two, with the characterised step.
+
+    A part that needs a code beyond the array gets the end code. Whether that
+    leaves it within the limit is for the verifying conversion to show.
+    """
     if step_pct <= 0:
         raise TrimError(f"trim step must be positive, got {step_pct}")
-    code = code_now + round(gain_error_pct(gain) / step_pct)
-    if not 0 <= code <= CODE_MAX:
+    return clamp(code_now + round(gain_error_pct(gain) / step_pct))
+
+
+@dataclass(frozen=True)
+class StepLaw:
+    """Gain against code, the quadratic through the gains read at three codes.
+
+    The capacitor law 1 + Cs / (Cf + code d) departs from this quadratic by
+    under 0.0002% over the array. A quadratic has no pole to land inside the
+    array when the three readings carry noise, which the exact law can.
+    """
+    codes: tuple
+    gains: tuple
+
+    def gain(self, code):
+        total = 0.0
+        for i, (anchor, value) in enumerate(zip(self.codes, self.gains)):
+            weight = 1.0
+            for j, other in enumerate(self.codes):
+                if j != i:
+                    weight *= (code - other) / (anchor - other)
+            total += weight * value
+        return total
+
+    def code(self, target=2.0):
+        """Code whose gain lies nearest the target."""
+        return min(range(CODE_MAX + 1), key=lambda c: (abs(self.gain(c) - target), c))
+
+    def steps_pct(self):
+        """Mean step per code between neighbouring readings, in % of the gain at the lower code."""
+        pairs = zip(self.codes, self.gains, self.codes[1:], self.gains[1:])
+        return [(low_gain - high_gain) / low_gain * 100.0 / (high - low)
+                for low, low_gain, high, high_gain in pairs]
+
+    def falls(self, step_pct=STEP_PCT):
+        """True when every mean step lies within half to twice the characterised step."""
+        return all(0.5 * step_pct <= step <= 2.0 * step_pct for step in self.steps_pct())
+
+
+def fit_step_law(gains, codes=LAW_CODES):
+    """Step law from a mapping of code to the gain read at it; it needs each of codes."""
+    ordered = tuple(sorted(set(codes)))
+    if len(ordered) != 3 or ordered[0] < 0 or ordered[-1] > CODE_MAX:
         raise TrimError(
-            f"gain error {gain_error_pct(gain):+.3f}% needs code {code}, outside 0 to {CODE_MAX}"
+            f"a step law needs three distinct codes within 0 to {CODE_MAX}, got {codes}"
         )
-    return code
+    missing = [code for code in ordered if code not in gains]
+    if missing:
+        raise TrimError(f"no gain read at codes {missing}")
+    for code in ordered:
+        value = gains[code]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) \
+                or not math.isfinite(value) or value <= 0:
+            raise TrimError(f"gain at code {code} is not a finite positive number: {value!r}")
+    return StepLaw(ordered, tuple(float(gains[code]) for code in ordered))
 
 
 def predicted_gain(gain, code_from, code_to, step_pct=STEP_PCT):
@@ -137,14 +202,18 @@ class Verdict:
     predicted: float
     error_pct: float
     passed: bool
+    reason: str = ""
 
 
 def verify(before, after, gain_before, code_before, code_after, level=VERIFY_LEVEL,
-           step_pct=STEP_PCT, vref=VREF, tolerance_steps=1.0, sigmas=SCATTER_SIGMAS):
+           step_pct=STEP_PCT, vref=VREF, tolerance_steps=1.0, sigmas=SCATTER_SIGMAS,
+           law=None, limit_pct=LIMIT_PCT):
     """Gain after trim from the residue change at one input, against the predicted gain.
 
     With D = +1 the residue is G (Vin - Vref) + Vref plus an offset, so at a fixed
     input a change of gain moves it by (Vin - Vref) dG and the offset cancels.
+    The prediction comes from the step law when one is given, otherwise from the
+    characterised step.
     """
     before, after = list(before), list(after)
     _check(before)
@@ -154,35 +223,77 @@ def verify(before, after, gain_before, code_before, code_after, level=VERIFY_LEV
     second = near(after, level, tolerance)
     shift = mean_residue(after, level, tolerance) - mean_residue(before, level, tolerance)
     gain_after = gain_before + shift / (level - vref)
-    expected = predicted_gain(gain_before, code_before, code_after, step_pct)
+    if law is None:
+        expected = predicted_gain(gain_before, code_before, code_after, step_pct)
+    else:
+        expected = gain_before * law.gain(code_after) / law.gain(code_before)
 
     # standard error of the gain from the scatter of both sets of readings
     spread = max(scatter(first, gain_before), scatter(second, expected))
     standard_error = spread * math.sqrt(1 / len(first) + 1 / len(second)) / abs(level - vref)
     allowed = tolerance_steps * 2.0 * step_pct / 100.0 + sigmas * standard_error
+    error_pct = gain_error_pct(gain_after)
+
+    reason = ""
+    if abs(gain_after - expected) > allowed:
+        reason = (f"verified gain {gain_after:.5f} differs from the predicted {expected:.5f} "
+                  f"by more than {allowed:.5f}")
+    elif abs(error_pct) > limit_pct:
+        reason = f"verified gain error {error_pct:+.3f}% lies beyond {limit_pct}%"
     return Verdict(
         gain=gain_after,
         predicted=expected,
-        error_pct=gain_error_pct(gain_after),
-        passed=abs(gain_after - expected) <= allowed,
+        error_pct=error_pct,
+        passed=not reason,
+        reason=reason,
     )
+
+
+def choose_code(gains, code_now=CODE_RESET, step_pct=STEP_PCT):
+    """Step law and code from the gains read at the law's codes and at code_now.
+
+    A law whose steps do not fall within half to twice the characterised step
+    means a dead, reversed or miswired trim input. We then take the code from
+    the characterised step and return no law, so the part is still verified,
+    and verify_code fails it.
+    """
+    law = fit_step_law(gains)
+    if law.falls(step_pct):
+        return law, law.code()
+    return None, code_for(gains[code_now], code_now, step_pct)
+
+
+def verify_code(before, after, gains, code_now, code, law, step_pct=STEP_PCT):
+    """Verdict on the code that choose_code gave, from the readings before and after it."""
+    verdict = verify(before, after, gains[code_now], code_now, code, step_pct=step_pct, law=law)
+    if law is not None:
+        return verdict
+    measured = ", ".join(f"{step:.4f}%" for step in fit_step_law(gains).steps_pct())
+    reason = (f"trim steps of {measured} a code lie outside half to twice "
+              f"the characterised {step_pct}%")
+    return replace(verdict, passed=False, reason=reason)
 
 
 def trim(convert, steps=STEPS, levels=LEVELS, code_now=CODE_RESET, step_pct=STEP_PCT):
     """Whole tester procedure; convert(inputs, code) returns one residue per input."""
     inputs = [v for level in levels for v in dithered_inputs(level, steps)]
-    before = [Reading(v, r) for v, r in zip(inputs, _converted(convert, inputs, code_now))]
+    before = _read(convert, inputs, code_now)
     gain = fit_gain(before)
-    code = code_for(gain, code_now, step_pct)
+
+    # gains for the step law
+    gains = {code_now: gain}
+    for code in LAW_CODES:
+        if code not in gains:
+            gains[code] = fit_gain(_read(convert, inputs, code))
+    law, code = choose_code(gains, code_now, step_pct)
 
     checks = dithered_inputs(VERIFY_LEVEL, steps)
-    after = [Reading(v, r) for v, r in zip(checks, _converted(convert, checks, code))]
-    verdict = verify(before, after, gain, code_now, code, step_pct=step_pct)
-    return gain, code, verdict
+    after = _read(convert, checks, code)
+    return gain, code, verify_code(before, after, gains, code_now, code, law, step_pct)
 
 
-def _converted(convert, inputs, code):
+def _read(convert, inputs, code):
     residues = list(convert(inputs, code))
     if len(residues) != len(inputs):
         raise TrimError(f"{len(inputs)} inputs gave {len(residues)} residues")
-    return residues
+    return [Reading(v, r) for v, r in zip(inputs, residues)]

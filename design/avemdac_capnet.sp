@@ -10,17 +10,21 @@
 *   Cs    18.2 x 18.2 um   = 496.86 + 2.91 = 499.77 fF
 *   Cu    1.58 x 1.58 um   = 3.745 + 0.253 = 3.997 fF, 63 of them = 251.8 fF
 *   Cp,T  about 10 fF (routing over the 63 top plates, Cc bottom plate, reset drain)
-*   One trim step of 0.03125% of a gain of two is d = 2 * 3.125e-4 * Cs = 0.3124 fF.
-*   d = Cc Cu / (Cc + 63 Cu + Cp,T) gives Cc = 0.3124 * 261.8 / (3.997 - 0.3124) = 22.2 fF,
-*   drawn 3.79 x 3.79 um = 21.55 + 0.61 = 22.15 fF (d = 0.3118 fF).
-*   Code 32 adds 32 d = 9.98 fF of feedback, so Cf = Cs - 9.98 fF = 489.8 fF,
-*   drawn 18.2 x 17.835 um = 486.9 + 2.88 = 489.8 fF.
-*   Gain 1 + Cs / (Cf + code d): code 0 gives 2.0204, code 32 gives 2.0000, code 63 gives 1.9809.
+*   Code 32 adds 32 d of feedback. Cf, drawn 18.2 x 17.816 um = 486.4 + 2.88 = 489.3 fF,
+*   puts code 32 at a gain of two for the d below.
+*   The gain 1 + Cs / (Cf + code d) falls by less each code as the code rises, so with
+*   that d code 63 would reach only -0.95% from code 32. Cc is sized for -1.0% at code 63,
+*   which stays beyond -0.97% for a Cp,T up to 8 fF above the estimate.
+*   d = Cc Cu / (Cc + 63 Cu + Cp,T) with Cc 3.9 x 3.9 um = 22.82 + 0.62 = 23.44 fF
+*   gives d = 23.44 * 3.997 / (23.44 + 251.8 + 10) = 0.3284 fF.
+*   With Cf drawn 17.835 um long, the stage read 2.0203, 1.9989 and 1.9790 at codes 0, 32
+*   and 63 at tt, that is +1.07% and -0.99% from code 32, so Cf was shortened by the
+*   0.05% that code 32 sat below two.
 
 * P side capacitors
 XCsp XP bsp cap_cmim w=18.2u l=18.2u mm_ok=1
-XCfp XP bfp cap_cmim w=18.2u l=17.835u mm_ok=1
-XCcp XP tp cap_cmim w=3.79u l=3.79u mm_ok=1
+XCfp XP bfp cap_cmim w=18.2u l=17.816u mm_ok=1
+XCcp XP tp cap_cmim w=3.9u l=3.9u mm_ok=1 $ sets d = 0.3284 fF, code 63 at -1.0% from code 32
 
 * P side input switches
 * At slow_cold both devices are within about 0.1 V of threshold from 0.55 to 0.65 V,
@@ -175,8 +179,8 @@ Ctbp5 tbp5 VSS 3.7f $ wire estimate
 
 * N side capacitors
 XCsn XN bsn cap_cmim w=18.2u l=18.2u mm_ok=1
-XCfn XN bfn cap_cmim w=18.2u l=17.835u mm_ok=1
-XCcn XN tn cap_cmim w=3.79u l=3.79u mm_ok=1
+XCfn XN bfn cap_cmim w=18.2u l=17.816u mm_ok=1
+XCcn XN tn cap_cmim w=3.9u l=3.9u mm_ok=1 $ as XCcp
 
 * N side input switches
 * At slow_cold both devices are within about 0.1 V of threshold from 0.55 to 0.65 V,

@@ -1,10 +1,11 @@
 """trim bench: the tester's trim procedure run on the transistor stage.
 
 Each sample is trimmed at tt and 27 C with its own mismatch seed, from a typical
-header derived from the corner's, and the code is then held at the corner of
-the run. In simulation the residue is the held voltage across the next-stage
-load, which is not quantised, so one conversion a level stands in for the
-back end's stepped readings.
+header derived from the corner's: the gain is read at codes 32, 0 and 63 for the
+step law, the code is set and verified, and it is then held at the corner of the
+run. In simulation the residue is the held voltage across the next-stage load,
+which is not quantised, so one conversion a level stands in for the back end's
+stepped readings.
 """
 
 import os
@@ -22,6 +23,10 @@ HOLD_NS = 97.5
 NO_OPERATING_POINT = "operating point could not be simulated"
 RSHUNT = "1e12"
 HELD = re.compile(r"^held (\d+) ([-+0-9.eE]+) ([-+0-9.eE]+)\s*$")
+TRIM_LINES = re.compile(r"^trim (\d+)((?: [-+0-9.eE]+){6})\s*$")
+SUPPLY = re.compile(r"^\.param vdd=(\S+)\s*$", re.M)
+CHANGE_NS = 1.5
+TRIM_HIGH = 0.6
 
 TYPICAL = [
     (re.compile(r"(cornerMOSlv\.lib mos_)(ss|ff|tt|sf|fs)"), r"\1tt"),
@@ -56,7 +61,13 @@ def input_source(levels):
     return "Vin vin 0 pwl(" + "\n+ ".join(points) + ")"
 
 
-def deck(header, netlist, code, levels, rshunt=None):
+def trim_levels(code, vdd):
+    """Levels of the six trim sources for a code; each drives a kit inverter, so a set bit is 0 V."""
+    return [0.0 if code >> bit & 1 else vdd for bit in range(6)]
+
+
+def deck(header, netlist, code, levels, rshunt=None, changes=(), vdd=None):
+    """Conversion run; changes lists (conversion, code) pairs where the code steps mid-run."""
     measured = range(len(WARMUP), len(levels))
     stop = len(levels) * PERIOD_NS
     lines = [
@@ -71,10 +82,27 @@ def deck(header, netlist, code, levels, rshunt=None):
         input_source(levels),
         ".control",
         "set num_threads=1",
-        "save v(vin) v(ltp) v(lbp) v(ltn) v(lbn)",
-        f"tran 0.1n {stop:.0f}n",
-        "let held = v(ltp) - v(lbp) - v(ltn) + v(lbn)",
+        "save v(vin) v(ltp) v(lbp) v(ltn) v(lbn) " + " ".join(f"v(trim{bit})" for bit in range(6)),
     ]
+
+    # The run pauses 1.5 ns before the first conversion at a new code, after P2 has
+    # opened and before the next P1, and resumes with the trim sources at that code.
+    # This saves the warm-up conversions of a run for each code; at tt the gains came
+    # within 0.0004% of such runs. ngspice reports the first pause as "Too many
+    # iterations without convergence" and carries on.
+    pauses = [conversion * PERIOD_NS - CHANGE_NS for conversion, _ in changes]
+    if pauses:
+        lines.append(f"stop when time > {pauses[0]:.1f}n")
+    lines.append(f"tran 0.1n {stop:.0f}n")
+    for index, (_, new_code) in enumerate(changes):
+        lines += [f"alter vtrim{bit}_src dc = {level}"
+                  for bit, level in enumerate(trim_levels(new_code, vdd))]
+        lines.append("delete all")
+        if index + 1 < len(pauses):
+            lines.append(f"stop when time > {pauses[index + 1]:.1f}n")
+        lines.append("resume")
+
+    lines.append("let held = v(ltp) - v(lbp) - v(ltn) + v(lbn)")
     for conversion in measured:
         at = conversion * PERIOD_NS + HOLD_NS
         lines += [
@@ -82,6 +110,9 @@ def deck(header, netlist, code, levels, rshunt=None):
             f"meas tran residue find held at={at:.1f}n",
             f'echo "held {conversion} $&level $&residue"',
         ]
+        for bit in range(6):
+            lines.append(f"meas tran bit{bit} find v(trim{bit}) at={at:.1f}n")
+        lines.append(f'echo "trim {conversion} ' + " ".join(f"$&bit{b}" for b in range(6)) + '"')
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -95,30 +126,69 @@ def simulate(deck_path, log_path):
     return result
 
 
-def convert(folder, name, header, netlist, code, inputs):
-    """One transient run; returns the held residue of each input after the warm-up."""
-    header_path = folder / f"{name}.header.spice"
-    header_path.write_text(header)
-    deck_path = folder / f"{name}.sp"
-    levels = list(WARMUP) + list(inputs)
-    deck_path.write_text(deck(header_path, netlist, code, levels))
-    result = simulate(deck_path, folder / f"{name}.log")
+class Conversions:
+    """Transient runs in one folder, counting those that needed the shunted repeat."""
 
-    # A run with no operating point is repeated once with 1 Tohm from every node to
-    # ground. At slow_cold most mismatch samples found no operating point without it,
-    # and a held 0.5 pF plate moves by under 0.1 uV in a conversion through it.
-    if result.returncode != 0 and NO_OPERATING_POINT in result.stdout + result.stderr:
-        print(f"{name}: no operating point, repeated with rshunt={RSHUNT}", file=sys.stderr)
-        deck_path.write_text(deck(header_path, netlist, code, levels, rshunt=RSHUNT))
-        result = simulate(deck_path, folder / f"{name}.shunted.log")
-    if result.returncode != 0:
-        raise BenchError(f"ngspice failed on {name} with exit {result.returncode}")
+    def __init__(self, folder, netlist):
+        self.folder = folder
+        self.netlist = netlist
+        self.repeats = 0
+
+    def run(self, name, header, code, inputs):
+        """One transient run at one code; returns the held residue of each input."""
+        return self.run_codes(name, header, [code], inputs)[code]
+
+    def run_codes(self, name, header, codes, inputs):
+        """One transient run that converts the inputs at each code in turn, after the warm-up.
+
+        Returns the readings of each code.
+        """
+        levels = list(WARMUP) + list(inputs) * len(codes)
+        conversion_codes = [codes[0]] * len(WARMUP)
+        for code in codes:
+            conversion_codes += [code] * len(inputs)
+        changes = [(k, conversion_codes[k]) for k in range(1, len(levels))
+                   if conversion_codes[k] != conversion_codes[k - 1]]
+        vdd = None
+        if changes:
+            match = SUPPLY.search(header)
+            if not match:
+                raise BenchError(f"{name}: header has no .param vdd line for the trim levels")
+            vdd = float(match.group(1))
+
+        header_path = self.folder / f"{name}.header.spice"
+        header_path.write_text(header)
+        deck_path = self.folder / f"{name}.sp"
+        deck_path.write_text(deck(header_path, self.netlist, codes[0], levels,
+                                  changes=changes, vdd=vdd))
+        result = simulate(deck_path, self.folder / f"{name}.log")
+
+        # A run with no operating point is repeated once with 1 Tohm from every node to
+        # ground. At slow_cold most mismatch samples found no operating point without it,
+        # and a held 0.5 pF plate moves by under 0.1 uV in a conversion through it.
+        if result.returncode != 0 and NO_OPERATING_POINT in result.stdout + result.stderr:
+            self.repeats += 1
+            print(f"{name}: no operating point, repeated with rshunt={RSHUNT}", file=sys.stderr)
+            deck_path.write_text(deck(header_path, self.netlist, codes[0], levels, rshunt=RSHUNT,
+                                      changes=changes, vdd=vdd))
+            result = simulate(deck_path, self.folder / f"{name}.shunted.log")
+        if result.returncode != 0:
+            raise BenchError(f"ngspice failed on {name} with exit {result.returncode}")
+
+        measured = levels[len(WARMUP):]
+        readings = held_readings(name, result.stdout, measured)
+        check_trim_lines(name, result.stdout, conversion_codes[len(WARMUP):])
+        count = len(inputs)
+        return {code: readings[k * count:(k + 1) * count] for k, code in enumerate(codes)}
+
+
+def held_readings(name, output, inputs):
     held = {}
-    for line in result.stdout.splitlines():
+    for line in output.splitlines():
         match = HELD.match(line.strip())
         if match:
             held[int(match.group(1))] = (float(match.group(2)), float(match.group(3)))
-    expected = range(len(WARMUP), len(levels))
+    expected = range(len(WARMUP), len(WARMUP) + len(inputs))
     missing = [k for k in expected if k not in held]
     if missing:
         raise BenchError(f"{name}: no held residue for conversions {missing}")
@@ -131,30 +201,72 @@ def convert(folder, name, header, netlist, code, inputs):
     return readings
 
 
+def check_trim_lines(name, output, codes):
+    """Each measured conversion must see the trim lines of its code, a set bit above TRIM_HIGH.
+
+    trim_levels repeats the fixture's own formula for the trim sources, so a change
+    there shows up here as a run at the wrong code.
+    """
+    lines = {}
+    for line in output.splitlines():
+        match = TRIM_LINES.match(line.strip())
+        if match:
+            lines[int(match.group(1))] = [float(v) for v in match.group(2).split()]
+    for conversion, code in enumerate(codes, start=len(WARMUP)):
+        if conversion not in lines:
+            raise BenchError(f"{name}: no trim line levels for conversion {conversion}")
+        seen = sum(1 << bit for bit, level in enumerate(lines[conversion]) if level > TRIM_HIGH)
+        if seen != code:
+            raise BenchError(f"{name}: conversion {conversion} ran at code {seen}, not {code}")
+
+
+def trim_part(conversions, header, corner):
+    """Step law, code and verdict at the trimming corner, then the gain at the run's corner."""
+    typical = typical_header(header)
+
+    # step law at the trimming corner
+    codes = [trim.CODE_RESET] + [c for c in trim.LAW_CODES if c != trim.CODE_RESET]
+    readings = conversions.run_codes("trim_law", typical, codes, trim.LEVELS)
+    gains = {code: trim.fit_gain(readings[code]) for code in codes}
+    law, code = trim.choose_code(gains)
+    gain = gains[trim.CODE_RESET]
+
+    # verify at the chosen code; a law code was read already
+    if code in readings:
+        after = readings[code]
+    else:
+        after = conversions.run("trim_after", typical, code, trim.LEVELS)
+    verdict = trim.verify_code(readings[trim.CODE_RESET], after, gains, trim.CODE_RESET, code, law)
+
+    if corner == "tt":
+        held = after
+    else:
+        held = conversions.run("trim_corner", header, code, trim.LEVELS)
+    trimmed = trim.gain_error_pct(trim.fit_gain(held))
+
+    for end in (0, trim.CODE_MAX):
+        span = (gains[end] / gain - 1.0) * 100.0
+        print(f"span_code_{end}_pct = {span:.5f}")
+    print(f"code = {code}")
+    print(f"untrimmed_pct = {trim.gain_error_pct(gain):.5f}")
+    print(f"predicted_gain_error_pct = {trim.gain_error_pct(verdict.predicted):.5f}")
+    print(f"verified_gain_error_pct = {verdict.error_pct:.5f}")
+    print(f"verify_passed = {int(verdict.passed)}")
+    if verdict.reason:
+        print(f"verify failed: {verdict.reason}", file=sys.stderr)
+    print(f"gain_error_pct = {trimmed:.5f}")
+
+
 def main():
     corner = os.environ["SIGNOFF_CORNER"]
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
     header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    typical = typical_header(header)
-
-    before = convert(folder, "trim_before", typical, netlist, trim.CODE_RESET, trim.LEVELS)
-    gain = trim.fit_gain(before)
-    code = trim.code_for(gain)
-    after = convert(folder, "trim_after", typical, netlist, code, trim.LEVELS)
-    verdict = trim.verify(before, after, gain, trim.CODE_RESET, code)
-
-    if corner == "tt":
-        held = after
-    else:
-        held = convert(folder, "trim_corner", header, netlist, code, trim.LEVELS)
-    trimmed = trim.gain_error_pct(trim.fit_gain(held))
-
-    print(f"code = {code}")
-    print(f"untrimmed_pct = {trim.gain_error_pct(gain):.5f}")
-    print(f"verified_gain_error_pct = {verdict.error_pct:.5f}")
-    print(f"verify_passed = {int(verdict.passed)}")
-    print(f"gain_error_pct = {trimmed:.5f}")
+    conversions = Conversions(folder, netlist)
+    try:
+        trim_part(conversions, header, corner)
+    finally:
+        print(f"repeats = {conversions.repeats}")
 
 
 if __name__ == "__main__":

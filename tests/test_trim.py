@@ -114,6 +114,8 @@ def test_bad_readings_fail_clearly(readings, message):
         trim.fit_gain(readings)
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss: a code past 63 is now clamped, and the "
+                   "verdict's check against 0.1% rejects such a part")
 def test_gain_outside_trim_range_fails():
     with pytest.raises(TrimError, match="outside 0 to 63"):
         trim.code_for(2.0 * 1.012)
@@ -171,3 +173,188 @@ def test_noisy_verification_still_catches_a_dead_trim_input():
     _, code, verdict = trim.trim(stuck)
     assert code > trim.CODE_RESET
     assert not verdict.passed
+
+
+# synthetic array with the capacitor law, code 32 at a gain of exactly two
+SAMPLING = 500.0
+UNIT_STEP = 0.33
+FEEDBACK = SAMPLING - trim.CODE_RESET * UNIT_STEP
+
+
+def capacitor_gain(code, error_pct=0.0):
+    """Gain 1 + Cs / (Cf + code d) of a part whose Cs/Cf is off by error_pct at code 32."""
+    ratio = 1.0 + 2.0 * error_pct / 100.0
+    return 1.0 + ratio * SAMPLING / (FEEDBACK + code * UNIT_STEP)
+
+
+def capacitor_stage(error_pct, seed, noise=0.3e-3):
+    generator = random.Random(seed)
+
+    def convert(inputs, code):
+        gain = capacitor_gain(code, error_pct)
+        return [quantised(residue(v, gain) + generator.gauss(0.0, noise)) for v in inputs]
+    return convert
+
+
+def test_code_clamps_at_the_array_ends():
+    assert trim.code_for(2.0 * 1.0099) == 63
+    assert trim.code_for(2.0 * (1 - 0.0105)) == 0
+    assert trim.code_for(2.0 * 1.0095) == 62
+    assert trim.code_for(2.0 * (1 - 0.0099)) == 0
+    assert trim.code_for(2.0 * (1 - 0.0097)) == 1
+
+
+@pytest.mark.parametrize("error_pct, code", [(0.99, 63), (-1.05, 0)])
+def test_parts_past_the_end_codes_trim_at_the_ends(error_pct, code):
+    # 32 + error / step falls outside 0 to 63 with the characterised step
+    _, chosen, verdict = trim.trim(noisy_stage(2.0 * (1 + error_pct / 100), seed=11))
+    assert chosen == code
+    assert verdict.passed, verdict.reason
+    assert abs(verdict.error_pct) < 0.07
+
+
+@pytest.mark.parametrize("error_pct, code", [(1.02, 63), (-1.08, 0)])
+def test_parts_past_the_end_codes_trim_at_the_ends_of_the_capacitor_law(error_pct, code):
+    _, chosen, verdict = trim.trim(capacitor_stage(error_pct, seed=13))
+    assert chosen == code
+    assert verdict.passed, verdict.reason
+    assert abs(verdict.error_pct) < 0.06
+
+
+@pytest.mark.parametrize("error_pct, code", [(1.25, 63), (-1.3, 0)])
+def test_part_left_beyond_the_limit_after_clamping_fails(error_pct, code):
+    _, chosen, verdict = trim.trim(capacitor_stage(error_pct, seed=12))
+    assert chosen == code
+    # the reading agrees with the law, so only the check against 0.1% can fail it
+    assert verdict.gain == pytest.approx(verdict.predicted, abs=2.0 * trim.STEP_PCT / 100)
+    assert abs(verdict.error_pct) > 0.1
+    assert not verdict.passed
+    assert "beyond 0.1%" in verdict.reason
+
+
+def test_verdict_checks_the_limit_even_when_the_prediction_holds():
+    before = [Reading(v, residue(v, 2.0 * 1.003)) for v in (0.20, 0.36)]
+    after = [Reading(0.20, residue(0.20, 2.0 * 1.003))]
+    verdict = trim.verify(before, after, 2.0 * 1.003, 32, 32)
+    assert verdict.gain == pytest.approx(verdict.predicted)
+    assert verdict.error_pct == pytest.approx(0.3)
+    assert not verdict.passed
+
+
+def test_non_uniform_step_trims_and_verifies():
+    for seed, error_pct in enumerate((-0.95, -0.6, 0.45, 0.9)):
+        _, _, verdict = trim.trim(capacitor_stage(error_pct, seed=20 + seed))
+        assert verdict.passed, verdict.reason
+        assert abs(verdict.error_pct) < 0.05
+
+    # without noise the law predicts the move from 32 to 59 to within 0.005%
+    gain, code, verdict = trim.trim(capacitor_stage(0.9, seed=24, noise=0.0))
+    assert code == 59
+    assert verdict.predicted / gain == pytest.approx(
+        capacitor_gain(59, 0.9) / capacitor_gain(32, 0.9), abs=5e-5)
+    # where the characterised step misses it by most of the allowance
+    uniform = trim.predicted_gain(capacitor_gain(32, 0.9), 32, 59)
+    assert abs(uniform / capacitor_gain(59, 0.9) - 1) * 100 > 0.03
+
+
+def test_step_law_from_three_readings_has_a_known_answer():
+    def parabola(code):
+        x = code - 32
+        return 2.012 - 6.5e-4 * x + 2e-6 * x * x
+
+    law = trim.fit_step_law({0: 2.034848, 32: 2.012, 63: 1.993772})
+    for code in (0, 16, 32, 52, 63):
+        assert law.gain(code) == pytest.approx(parabola(code), abs=1e-12)
+    assert law.gain(16) == pytest.approx(2.022912, abs=1e-12)
+    # a straight line through the ends would pick 50
+    assert law.code() == 52
+    assert law.steps_pct() == pytest.approx(
+        [(2.034848 - 2.012) / 2.034848 * 100 / 32, (2.012 - 1.993772) / 2.012 * 100 / 31])
+
+
+def test_step_law_follows_the_capacitor_law():
+    law = trim.fit_step_law({code: capacitor_gain(code) for code in trim.LAW_CODES})
+    worst = max(abs(law.gain(c) / capacitor_gain(c) - 1) for c in range(trim.CODE_MAX + 1))
+    assert worst < 2e-6
+    assert law.code() == 32
+    low, high = law.steps_pct()
+    assert low > high > 0.03
+
+
+def test_step_law_does_not_depend_on_the_order_of_readings():
+    gains = {0: 2.0213, 32: 2.0013, 63: 1.9815}
+    forward = trim.fit_step_law(gains)
+    backward = trim.fit_step_law(dict(reversed(list(gains.items()))))
+    assert forward == backward
+    assert forward.code() == backward.code() == 34
+
+
+@pytest.mark.parametrize("offset_steps, code", [(8.2, 40), (8.8, 41), (-7.8, 24), (-7.2, 25)])
+def test_law_picks_the_nearer_of_two_unequal_codes(offset_steps, code):
+    # a straight law, with the target 0.2 of a step from one code and 0.8 from the other
+    step = 2.0 * trim.STEP_PCT / 100
+    gains = {c: 2.0 + (offset_steps - (c - 32)) * step for c in trim.LAW_CODES}
+    assert trim.fit_step_law(gains).code() == code
+
+
+@pytest.mark.parametrize(
+    "gains, codes, message",
+    [
+        ({0: 2.02, 32: 2.0}, trim.LAW_CODES, r"no gain read at codes \[63\]"),
+        ({}, trim.LAW_CODES, "no gain read"),
+        ({0: 2.02, 32: float("nan"), 63: 1.98}, trim.LAW_CODES, "finite"),
+        ({0: 2.02, 32: 2.0, 63: float("inf")}, trim.LAW_CODES, "finite"),
+        ({0: "2.02", 32: 2.0, 63: 1.98}, trim.LAW_CODES, "finite"),
+        ({0: None, 32: 2.0, 63: 1.98}, trim.LAW_CODES, "finite"),
+        ({0: 2.02, 32: 2.0, 63: -1.98}, trim.LAW_CODES, "positive"),
+        ({0: 2.02, 32: 2.0, 63: 1.98}, (0, 32, 32), "three distinct codes"),
+        ({0: 2.02, 32: 2.0, 64: 1.98}, (0, 32, 64), "three distinct codes"),
+    ],
+)
+def test_missing_or_garbled_law_readings_fail(gains, codes, message):
+    with pytest.raises(TrimError, match=message):
+        trim.fit_step_law(gains, codes)
+
+
+@pytest.mark.parametrize("bad_code", trim.LAW_CODES)
+def test_garbled_residues_at_a_law_code_fail(bad_code):
+    good = capacitor_stage(0.3, seed=30)
+
+    def garbled(inputs, code):
+        residues = good(inputs, code)
+        if code == bad_code:
+            residues[len(residues) // 2] = float("nan")
+        return residues
+    with pytest.raises(TrimError, match="finite"):
+        trim.trim(garbled)
+
+
+@pytest.mark.parametrize("short_code", [0, 63])
+def test_converter_that_drops_a_law_reading_fails(short_code):
+    good = capacitor_stage(0.3, seed=31)
+
+    def short(inputs, code):
+        residues = good(inputs, code)
+        return residues[:-1] if code == short_code else residues
+    with pytest.raises(TrimError, match="residues"):
+        trim.trim(short)
+
+
+def test_flat_law_fails_with_the_steps_it_saw():
+    def stuck(inputs, code):
+        return [quantised(residue(v, 2.0 * 1.004)) for v in inputs]
+    _, code, verdict = trim.trim(stuck)
+    assert code == 32 + round(0.4 / trim.STEP_PCT)
+    assert not verdict.passed
+    assert "outside half to twice" in verdict.reason
+
+
+def test_noisy_parts_with_the_capacitor_law_trim_and_verify():
+    worst = 0.0
+    failed = 0
+    for seed, error_pct in enumerate((-1.0, -0.77, -0.3, -0.05, 0.08, 0.41, 0.7, 1.0) * 3):
+        _, _, verdict = trim.trim(capacitor_stage(error_pct, 200 + seed))
+        worst = max(worst, abs(verdict.error_pct))
+        failed += not verdict.passed
+    assert failed == 0
+    assert worst < 0.06

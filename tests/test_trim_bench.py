@@ -1,6 +1,16 @@
+import pathlib
+import subprocess
+
 import pytest
 
-from sim.trim_bench import BenchError, deck, input_source, typical_header
+from avemdac import trim
+from sim import trim_bench
+from sim.trim_bench import BenchError, Conversions, deck, input_source, trim_levels, typical_header
+
+CASES = pathlib.Path(__file__).parent / "cases"
+HELD = (CASES / "trim_held.log").read_text()
+LAW = (CASES / "trim_law.log").read_text()
+NO_OPERATING_POINT = (CASES / "trim_no_operating_point.log").read_text()
 
 SLOW_COLD = """* slow_cold sample 3
 .lib /kit/cornerMOSlv.lib mos_ss_mismatch
@@ -42,3 +52,196 @@ def test_deck_adds_the_shunt_only_on_request():
                    rshunt="1e12")
     assert "rshunt" not in plain
     assert ".option rshunt=1e12" in shunted
+
+
+def scripted(monkeypatch, outputs):
+    """Stands in for ngspice: each run returns the next (exit code, output) and records the deck."""
+    decks = []
+
+    def simulate(deck_path, log_path):
+        decks.append(deck_path.read_text())
+        code, output = outputs[len(decks) - 1]
+        log_path.write_text(output)
+        return subprocess.CompletedProcess(["ngspice"], code, output, "")
+    monkeypatch.setattr(trim_bench, "simulate", simulate)
+    return decks
+
+
+def test_held_residues_are_read_in_order(monkeypatch, tmp_path):
+    scripted(monkeypatch, [(0, HELD)])
+    runs = Conversions(tmp_path, tmp_path / "cells.spice")
+    readings = runs.run("trim_code32", SLOW_COLD, 32, trim.LEVELS)
+    assert readings == [trim.Reading(0.2, 0.00522941), trim.Reading(0.36, 0.325066)]
+    assert runs.repeats == 0
+
+
+def test_codes_of_one_run_are_read_apart(monkeypatch, tmp_path):
+    decks = scripted(monkeypatch, [(0, LAW)])
+    runs = Conversions(tmp_path, tmp_path / "cells.spice")
+    readings = runs.run_codes("trim_law", typical_header(SLOW_COLD), [32, 0, 63], trim.LEVELS)
+    assert readings == {
+        32: [trim.Reading(0.2, 0.00522941), trim.Reading(0.36, 0.325066)],
+        0: [trim.Reading(0.2, 0.00105842), trim.Reading(0.36, 0.324321)],
+        63: [trim.Reading(0.2, 0.00911618), trim.Reading(0.36, 0.325762)],
+    }
+    assert "stop when time > 598.5n" in decks[0] and "stop when time > 798.5n" in decks[0]
+
+
+def test_trim_lines_of_another_code_fail(monkeypatch, tmp_path):
+    scripted(monkeypatch, [(0, LAW)])
+    runs = Conversions(tmp_path, tmp_path / "cells.spice")
+    with pytest.raises(BenchError, match="conversion 6 ran at code 0, not 1"):
+        runs.run_codes("trim_law", typical_header(SLOW_COLD), [32, 1, 63], trim.LEVELS)
+
+
+def test_missing_trim_lines_fail(monkeypatch, tmp_path):
+    output = "\n".join(line for line in HELD.splitlines() if not line.startswith("trim 5"))
+    scripted(monkeypatch, [(0, output)])
+    runs = Conversions(tmp_path, tmp_path / "cells.spice")
+    with pytest.raises(BenchError, match="no trim line levels for conversion 5"):
+        runs.run("trim_code32", SLOW_COLD, 32, trim.LEVELS)
+
+
+def test_trim_levels_follow_the_bits_through_an_inverter():
+    assert trim_levels(1, 1.2) == [0.0, 1.2, 1.2, 1.2, 1.2, 1.2]
+    assert trim_levels(32, 1.14) == [1.14, 1.14, 1.14, 1.14, 1.14, 0.0]
+    assert trim_levels(0, 1.2) == [1.2] * 6
+    assert trim_levels(63, 1.2) == [0.0] * 6
+
+
+def test_deck_changes_the_code_between_conversions():
+    levels = [0.36, 0.2, 0.36, 0.2, 0.2, 0.36, 0.2, 0.36]
+    text = deck("header.spice", "cells.spice", 32, levels, changes=[(6, 5)], vdd=1.2)
+    lines = text.splitlines()
+    pause = lines.index("stop when time > 598.5n")
+    run = lines.index("tran 0.1n 800n")
+    resume = lines.index("resume")
+    assert pause < run < lines.index("alter vtrim0_src dc = 0.0") < resume
+    assert "alter vtrim1_src dc = 1.2" in lines and "alter vtrim2_src dc = 0.0" in lines
+    assert "alter vtrim5_src dc = 1.2" in lines
+    assert lines.index("delete all") < resume
+    assert "stop when" not in deck("header.spice", "cells.spice", 32, levels)
+
+
+def test_run_without_an_operating_point_is_repeated_once_and_counted(monkeypatch, tmp_path):
+    decks = scripted(monkeypatch, [(1, NO_OPERATING_POINT), (0, LAW), (1, NO_OPERATING_POINT),
+                                   (0, HELD), (0, HELD)])
+    runs = Conversions(tmp_path, tmp_path / "cells.spice")
+    runs.run_codes("trim_law", typical_header(SLOW_COLD), [32, 0, 63], trim.LEVELS)
+    runs.run("trim_after", SLOW_COLD, 32, trim.LEVELS)
+    runs.run("trim_corner", SLOW_COLD, 32, trim.LEVELS)
+    assert runs.repeats == 2
+    assert [".option rshunt=1e12" in text for text in decks] == [False, True, False, True, False]
+    # the repeat keeps the code changes
+    assert "alter vtrim5_src dc = 1.2" in decks[1]
+
+
+def test_failed_repeat_still_fails(monkeypatch, tmp_path):
+    scripted(monkeypatch, [(1, NO_OPERATING_POINT), (1, NO_OPERATING_POINT)])
+    runs = Conversions(tmp_path, tmp_path / "cells.spice")
+    with pytest.raises(BenchError, match="ngspice failed"):
+        runs.run("trim_code0", SLOW_COLD, 0, trim.LEVELS)
+    assert runs.repeats == 1
+
+
+def test_other_failures_are_not_repeated(monkeypatch, tmp_path):
+    decks = scripted(monkeypatch, [(1, "Error: unknown subckt avemdac\n")])
+    runs = Conversions(tmp_path, tmp_path / "cells.spice")
+    with pytest.raises(BenchError, match="ngspice failed"):
+        runs.run("trim_code32", SLOW_COLD, 32, trim.LEVELS)
+    assert runs.repeats == 0
+    assert len(decks) == 1
+
+
+@pytest.mark.parametrize(
+    "output, message",
+    [
+        (HELD.replace("held 5 0.36 0.325066\n", ""), r"no held residue for conversions \[5\]"),
+        ("", r"no held residue for conversions \[4, 5\]"),
+        (HELD.replace("held 4 0.2 ", "held 4 0.21 "), "saw 0.21 V"),
+        (HELD.replace("held 4 0.2 0.00522941", "held 4 0.2 nan?"), r"conversions \[4\]"),
+    ],
+)
+def test_missing_or_garbled_held_residues_fail(monkeypatch, tmp_path, output, message):
+    scripted(monkeypatch, [(0, output)])
+    runs = Conversions(tmp_path, tmp_path / "cells.spice")
+    with pytest.raises(BenchError, match=message):
+        runs.run("trim_code32", SLOW_COLD, 32, trim.LEVELS)
+
+
+class SyntheticStage:
+    """Conversions from a gain law 1 + Cs / (Cf + code d), recording each run."""
+
+    def __init__(self, sampling=500.0, step=0.33, ratio=1.0):
+        self.sampling = sampling
+        self.step = step
+        self.ratio = ratio
+        self.runs = []
+        self.repeats = 0
+
+    def gain(self, code):
+        return 1.0 + self.ratio * self.sampling / (self.sampling + (code - 32) * self.step)
+
+    def run(self, name, header, code, inputs):
+        return self.run_codes(name, header, [code], inputs)[code]
+
+    def run_codes(self, name, header, codes, inputs):
+        readings = {}
+        for code in codes:
+            self.runs.append((name, header, code))
+            gain = self.gain(code)
+            readings[code] = [trim.Reading(v, gain * (v - trim.VREF) + trim.VREF + 1e-3)
+                              for v in inputs]
+        return readings
+
+
+def printed(text):
+    figures = {}
+    for line in text.splitlines():
+        name, _, value = line.partition(" = ")
+        figures[name] = float(value)
+    return figures
+
+
+def test_bench_reads_the_law_at_the_typical_corner_and_holds_the_code(capsys):
+    stage = SyntheticStage(ratio=1.012)
+    trim_bench.trim_part(stage, SLOW_COLD, "slow_cold")
+    figures = printed(capsys.readouterr().out)
+    typical = typical_header(SLOW_COLD)
+    assert [(code, header == typical) for _, header, code in stage.runs] == \
+        [(32, True), (0, True), (63, True), (figures["code"], True), (figures["code"], False)]
+    # the characterised step would ask for 51
+    assert figures["code"] == 50
+    assert figures["span_code_0_pct"] == pytest.approx(
+        (stage.gain(0) / stage.gain(32) - 1) * 100, abs=1e-5)
+    assert figures["span_code_63_pct"] == pytest.approx(
+        (stage.gain(63) / stage.gain(32) - 1) * 100, abs=1e-5)
+    assert figures["untrimmed_pct"] == pytest.approx(0.6, abs=1e-5)
+    assert figures["verify_passed"] == 1
+    # the quadratic law stands within 0.0002% of the capacitor law
+    assert figures["verified_gain_error_pct"] == pytest.approx(
+        figures["predicted_gain_error_pct"], abs=3e-4)
+
+
+def test_bench_reuses_a_law_reading_when_the_code_is_one_of_its_codes(capsys):
+    stage = SyntheticStage(ratio=1.03)
+    trim_bench.trim_part(stage, SLOW_COLD, "tt")
+    figures = printed(capsys.readouterr().out)
+    assert figures["code"] == 63
+    assert [code for _, _, code in stage.runs] == [32, 0, 63]
+    assert figures["verify_passed"] == 0
+    assert figures["gain_error_pct"] == pytest.approx(
+        (stage.gain(63) / 2 - 1) * 100, abs=1e-5)
+
+
+def test_bench_prints_its_repeats_and_fails_when_a_simulation_fails(monkeypatch, tmp_path, capsys):
+    header = tmp_path / "header.spice"
+    header.write_text(SLOW_COLD)
+    for name, value in [("SIGNOFF_CORNER", "slow_cold"), ("SIGNOFF_DIR", str(tmp_path)),
+                        ("SIGNOFF_NETLIST", str(tmp_path / "cells.spice")),
+                        ("SIGNOFF_HEADER", str(header))]:
+        monkeypatch.setenv(name, value)
+    scripted(monkeypatch, [(1, NO_OPERATING_POINT), (1, NO_OPERATING_POINT)])
+    with pytest.raises(BenchError, match="ngspice failed on trim_law"):
+        trim_bench.main()
+    assert printed(capsys.readouterr().out) == {"repeats": 1}
