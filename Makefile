@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUNS := build/signoff/avemdac.sim
 CORNERS := tt,slow_cold,fast_hot
 
-.PHONY: all stage test pytest signoff devices design-benches lock
+.PHONY: all stage test pytest signoff devices design-benches lock crossings
 
 all: test
 
@@ -38,6 +38,7 @@ design-benches:
 	  signoff sim signoff/avemdac.toml $$bench --corner tt,slow_cold || exit 1; \
 	done
 
+
 # the core's layout, drawn by its script into build/gds/avemdac_amp.gds
 .PHONY: layout layout-png
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
@@ -51,3 +52,30 @@ layout-png: layout
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
+
+# each block's shortest bench at the crossings of the corner ranges, outside CI
+# The comparator's eight seeds run at tt and at the crossings at either end of its pairs'
+# inversion level (ss_bcs, fast_hot_low), because seeds at every crossing would cost more
+# than all the other runs together. Runs go longest first, four at a time.
+crossings:
+	rm -rf build/crossings
+	mkdir -p build/crossings
+	date +%s > build/crossings/started
+	git rev-parse --short HEAD > build/crossings/commit
+	git status --porcelain --untracked-files=no > build/crossings/changes
+	{ echo "signoff/avemdac.toml comparator tt 8"; \
+	  for corner in ss_bcs fast_hot_low; do echo "sim/crossings.toml comparator $$corner 8"; done; \
+	  for bench in comparator stage stb amp_ac switches op; do \
+	    for corner in slow_hot fast_hot_low fast_cold tt_wcs tt_bcs ss_bcs ff_wcs; do \
+	      echo "sim/crossings.toml $$bench $$corner 0"; \
+	    done; \
+	  done; } > build/crossings/jobs
+	xargs -P 4 -L 1 bash -c ' \
+	  folder=build/crossings/$$2.$$3; options=; \
+	  if [ "$$4" != 0 ]; then folder=$$folder.samples; options="--samples $$4"; fi; \
+	  mkdir -p $$folder; TIMEFORMAT="%U %S %R"; \
+	  { time signoff sim $$1 $$2 --corner $$3 $$options -j 1 --out $$folder/signoff > $$folder/stdout.log 2>&1; } 2> $$folder/time; \
+	  status=$$?; echo $$status > $$folder/status; echo "crossings: $$2 $$3 $$options exit $$status"' crossing \
+	  < build/crossings/jobs
+	date +%s > build/crossings/finished
+	$(PYTHON) sim/crossings_report.py build/crossings doc/crossings.md
