@@ -3,14 +3,19 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it.
 They worked concrete cases through it and reported nine faults (R1 to R9), each
-fixed in the plan. A second reading of the plan and the specification found four
-more cases (S1 to S4). This table keeps each case with its severity, the fix or
-the reason for none, and the run or test that covers it.
+fixed in the plan. A second and third reading of the plan and the first benches
+found R10 to R19, and a fourth, which read the first cut as built and ran it in a
+fixture written apart from the project's, found R20 to R25. This table keeps each
+case with its severity, the fix or the reason for none, and the run or test that
+covers it.
 
-Every figure below comes from the schematic, since no block is drawn yet, and
-from ``signoff sim signoff/avemdac.toml BENCH --corner CORNER`` of the named bench
-unless the row names another run. Runs that belong to the corner sweep or to a
-part that is not built yet say so, and their items stand in signoff/pending.
+Figures come from ``signoff sim signoff/avemdac.toml BENCH --corner CORNER`` of
+the named bench, from the crossing runs of ``make crossings`` (doc/crossings.md,
+schematic core), or from the CI run that the README quotes, as each row says.
+From the drawing of avemdac_amp on, the models configuration simulates its
+extracted netlist, so settling, dc_gain, the pm rows and psrr are extracted
+figures. Parts that are not built yet say so, and their items stand in
+signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -29,10 +34,10 @@ part that is not built yet say so, and their items stand in signoff/pending.
      - Equal signal and reference pairs. The reference pair sees ladder taps
        at VCM plus and minus Vref/8, so the threshold is Vref/4 at any
        inversion level.
-     - ``comparator`` (bisection on a DC input): thresholds +97.96 and
-       -97.99 mV at tt, +96.84 and -96.84 mV at slow_cold, decision 0.50 ns
-       and 0.81 ns at 5 mV of overdrive. The eight mismatch seeds and the
-       ff, 1.14 V, 105 C case are not run yet.
+     - ``comparator`` (bisection on a DC input): 96.0 to 99.4 mV over the
+       seven crossings, and 78.2 to 115.4 mV over eight seeds at tt, ss_bcs and
+       ff at 1.14 V and 105 C (``make crossings``). Decision at 5 mV of
+       overdrive at most 0.84 ns.
    * - R2
      - At L = 0.13 um both devices of a transmission gate are off near
        mid-scale at slow_cold. Tracking error is about 16% and the flip
@@ -41,114 +46,190 @@ part that is not built yet say so, and their items stand in signoff/pending.
      - Every switch length comes from the device sweep (doc/devices.md), so
        both devices conduct from 0.35 to 0.75 V at slow_cold. The input gates
        are single-finger NMOS, because narrow fingers raise the threshold.
-     - ``switches``: input gate at most 155 ohm (tt) and 247 ohm (slow_cold),
-       flip switch 361 and 641 ohm, tracking time constant at most 0.41 and
-       0.61 ns. ``stage`` converts at slow_cold with 0.78 mV of error.
+     - ``switches`` at the crossings: input tracking time constant at most
+       0.56 ns, trim units at most 0.85 ns, flip and DAC switches at most
+       0.31 ns. ``stage`` converts at every corner and crossing.
    * - R3
      - Triode devices cannot set the booster output common mode. At
        slow_cold they are off and the folding node moves by 0.3 to 0.5 V.
      - high
      - Each booster holds its output common mode at the bias replica (VBNC or
        VBPC) with a continuous-time differential-difference loop.
-     - ``op`` at tt and slow_cold: folding node 0.211 and 0.223 V, PMOS
-       cascode source 1.008 and 0.944 V, booster_n output 4 and 6 mV from
-       VBNC, booster_p output 5 and 12 mV from VBPC. Least vds - vdsat in the
-       OTA 47 and 76 mV. Rows pm_booster_n_cm and pm_booster_p_cm in ``stb``.
+     - ``op`` at the crossings: folding node 0.14 to 0.21 V, least vds - vdsat
+       14 mV in the OTA, 14 mV in booster_n and 20 mV in booster_p. Rows
+       pm_booster_n_cm and pm_booster_p_cm in ``stb``.
    * - R4
      - AC, loop-gain and noise decks tied through 1 Tohm sit at a rail, and
        transient benches would read CMFB recovery.
      - high
-     - DC paths that copy the switched-capacitor steady state. Each deck
-       prints its operating point and refuses to print its figure unless the
-       output common mode is within 10 mV of VCM. The Cf paths and the CMFB
-       control path are inductors rather than 1 Gohm, because gate leakage of
-       16 to 60 pA would lift the summing nodes by 16 to 60 mV through 1 Gohm.
-       Transient benches start from a nodeset near the steady state and drop
-       four conversions.
-     - ``amp_ac``, ``stb`` and ``noise`` at tt print an output common mode
-       within 2 mV of VCM. The stage transient settled its output common mode
-       about 35 mV above the .op value with the first CMFB. The CMFB now ties
-       the outputs to VCM in P1, and the comparison at the end of P2 is not
-       repeated yet.
+     - DC paths that copy the switched-capacitor steady state, with inductors
+       on the Cf and CMFB paths because gate leakage through 1 Gohm would lift
+       the summing nodes by 16 to 60 mV. Each deck prints its operating point
+       and refuses its figure unless the output common mode is within 10 mV of
+       VCM.
+     - ``amp_ac``, ``stb`` and ``noise`` print an output common mode within
+       2.1 mV of VCM at every corner and crossing. ``stage`` prints the common
+       mode at the end of P2: 13 to 41 mV below VCM over the crossings (README,
+       where it stands beside the .op value).
    * - R5
      - The boosted gain was added wrongly. The true sum is 77 to 84 dB at
        fast_hot.
      - medium
      - Budget each corner, with the unboosted gain at least 48 dB and each
        booster at least 42 dB at fast_hot.
-     - ``amp_ac``: 94.8 dB at tt and 88.4 dB at fast_hot. The unboosted gain
-       at fast_hot is 42.8 dB, short of its 48 dB target, and the boosters
-       give 47.3 and 50.8 dB there. The ff, 1.14 V, 105 C case is not run
-       yet.
+     - ``amp_ac`` at ff, 1.14 V, 105 C: boosted 88.6 dB, booster_n 47.7 dB,
+       booster_p 50.7 dB. The unboosted gain is 43.0 dB there, short of its
+       48 dB target, and 42.7 to 46.0 dB over the crossings. The boosted gain
+       meets the specification's 80 dB everywhere, so the target was left.
    * - R6
      - No room at the top of the output swing at slow_cold with a 0.6 V
        common mode.
      - medium
      - Common mode 0.55 V. The stage bench includes plus and minus 0.39 V.
-     - ``stage`` at slow_cold: 0.78 mV worst error over the eight levels.
-       ``stage`` at tt with trim codes 0 and 63 (``--at code=0,63``) keeps
-       every decision right at full scale.
+     - ``stage`` at slow_cold and at every crossing converts the 0.39 V
+       levels. The trim bench converts at codes 0 and 63.
    * - R7
      - The NMOS cascode and booster_n stack does not close at 0.13 um at
        slow_cold.
      - medium
-     - Cascode length 0.5 um from the device sweep. booster_n's common mode
-       follows VBNC.
-     - ``op`` at slow_cold: booster_n least vds - vdsat 77 mV. booster_n loop
-       phase margin 63 degrees at slow_cold (``stb``).
+     - Cascode length from the device sweep. booster_n's common mode follows
+       VBNC.
+     - ``op``: booster_n least vds - vdsat 14 mV or more over the crossings.
+       pm_booster_n at least 62.9 degrees over the crossings (``stb``).
    * - R8
      - CI holds about 1,100 conversions, 23 to 50 minutes on eight cores.
      - medium
      - Measure one conversion first, start near steady state, aim faults at
-       the stage bench, record each bench's time.
-     - One conversion of the whole stage takes about 8 CPU seconds at
-       slow_cold (``stage``, 99 s for 12 conversions). CI wall time is in the
-       README.
+       short benches, record each bench's time.
+     - Superseded by R21.
    * - R9
      - The trim span falls short of plus and minus 1.0%, and the parasitic on
        T shrinks the step.
      - low
      - Cc and the Cf offset are sized with the estimated Cp,T. The procedure
-       takes its step from the characterised array.
-     - ``stage --at code=0,63`` at tt: gain +1.02% at code 0 and -0.94% at
-       code 63, so one step is 0.031%.
-   * - S1
-     - The tester reads the residue through a 9-bit back end (1.56 mV steps).
-       Two single readings give up to 0.49% of gain error, and a verifying
-       conversion at 0.36 V hardly moves with gain.
+       takes its step law from readings at codes 0, 32 and 63.
+     - See R24.
+   * - R10
+     - The tester reads the residue through a 9-bit back end (1.56 mV steps),
+       so two single readings give up to 0.49% of gain error.
      - high
-     - Each level is read over 256 conversions whose inputs step across one
-       back-end step, and the gain is fitted through all of them. The check
-       runs at 0.20 V against the reading at the same input before trim, so
-       the offset cancels, and its allowance comes from the measured scatter.
+     - Each level is read over conversions whose inputs step across one
+       back-end step, and the gain is fitted through all of them.
      - ``tests/test_trim.py`` on 9-bit quantised residues with 0.3 mV rms of
-       seeded noise: single readings miss by more than 0.1%, 256 stepped
-       conversions scatter by less than 0.02%.
-   * - S2
+       seeded noise.
+   * - R11
      - The booster and CMFB loops close inside the drawn core, where a
        stability bench cannot open them.
+     - high
+     - avemdac_amp brings out both ends of every internal loop, seven pairs,
+       joined by nets in avemdac.
+     - ``stb`` injects at the pairs of the extracted core. The layout labels
+       all fourteen ports, and the planted fault amp_cascode_gate_joined
+       (one pair joined inside the cell) is caught by LVS.
+   * - R12
+     - The trim register resets to 32, so a trimmed part loses its code and
+       flags codes as valid at the untrimmed gain.
      - medium
-     - avemdac_amp brings out both ends of every internal loop as a port
-       pair, seven pairs in all, joined by nets in avemdac.
-     - ``stb`` injects at those pairs on the schematic. The extracted core
-       is not drawn yet.
-   * - S3
-     - The trim register resets to 32 at every power-up, so a trimmed part
-       loses its code and still flags its codes as valid.
+     - The chip writes the stored code after every reset, and avemdac_ctrl
+       keeps its valid flag low until that write.
+     - Not built yet (avemdac_ctrl, listed in signoff/pending).
+   * - R13
+     - A tracking time constant that changes with signal gives a third
+       harmonic near -56 dB at 1 MHz, and no bench moved its input.
      - medium
-     - The chip keeps the tester's code in non-volatile memory and writes it
-       after every reset. avemdac_ctrl holds its valid flag low until that
-       write.
-     - Not built yet. avemdac_ctrl, its reset test and the tester's check
-       after reload are pending.
-   * - S4
-     - The sampling budget bounds the tracking time constant but not its
-       change with signal. A 1 ns swing gives a third harmonic near -56 dB at
-       1 MHz, and no bench moved its input.
+     - Spread at most 0.2 ns at every corner, a tracking bench with a moving
+       input, and the measured term in the model.
+     - ``tracking`` (rows tracking_h3, tracking_tau, tracking_spread). The
+       model's tracking term is not built yet.
+   * - R14
+     - With the low comparator's ladder wired like the high one, the residue
+       error shows only if the amplifier clips.
+     - high
+     - Stage levels at least 50 mV from a threshold, the expected residue from
+       the ideal decision, and wrong decisions counted as their own figure.
+     - ``stage`` (rows function_tt, function, decisions). The planted fault
+       low_comparator_ladder is caught by function_tt.
+   * - R15
+     - Sixteen conversions a level leave the gain reading noisy by about one
+       trim step.
+     - high
+     - 256 conversions a level, a mean verifying reading, its allowance from
+       the measured scatter.
+     - ``tests/test_trim.py`` with seeded 0.3 mV rms noise.
+   * - R16
+     - Codes flagged valid before the common-mode loops have settled.
      - medium
-     - The time constant may vary by at most 0.2 ns over 0.35 to 0.75 V at
-       every corner, and a tracking bench samples a moving input.
-     - ``tracking`` (rows tracking_h3, tracking_tau, tracking_spread): third
-       harmonic -85.0, -79.5 and -90.2 dBc at 1 MHz, spread 0.060, 0.136 and
-       0.025 ns at tt, slow_cold and fast_hot. The model's tracking term is
-       not built yet.
+     - Valid rises after the write, the start-up window and one whole
+       conversion with the new code.
+     - Not built yet (avemdac_ctrl and its reset test).
+   * - R17
+     - A loader that reverses the bit order escapes every check.
+     - medium
+     - The tester resets the part after programming, reads the code back and
+       verifies again.
+     - Not built yet (the tester's check after reload needs avemdac_ctrl).
+   * - R18
+     - The tracking bench runs at 1.094 MHz, which reads 0.8 dB worse than
+       1 MHz.
+     - low
+     - The figure is referred to 1 MHz by 20 log(f / 1 MHz).
+     - ``tests/test_tracking.py`` and ``tracking``.
+   * - R19
+     - The tracking bench cannot include the whole fixture.
+     - low
+     - Sources and phases live in sim/sources.sp, which the fixture includes.
+     - ``tracking`` includes sim/sources.sp with avemdac_capnet and
+       avemdac_drive.
+   * - R20
+     - A plain fixture finds no operating point at slow_cold, and the trim
+       bench repeated 7 of 8 seeds there with a 1 Tohm shunt.
+     - medium
+     - The floating nodes were the next-stage plates, which hung on leakage
+       in P1. The fixture now takes them to the next stage's level through
+       P1 switches, as its amplify phase would, and its .nodeset is gone.
+       The design note "Mismatch sample with no operating point" has the search.
+     - An operating-point deck with no guess and no shunt converged at tt,
+       slow_cold and fast_hot and at eight seeds of each. The trim bench
+       prints ``repeats``, held to zero by the project row trim_repeats.
+   * - R21
+     - CI would pass 30 minutes on eight cores and the 120-minute stop on
+       two cores once the extracted core, the model and the flow land.
+     - medium
+     - Each transient bench takes the longest step whose figures move by less
+       than 1% of their limits against a 0.1 ns run (``make steps``,
+       doc/time-steps.md). .ci/run prints its wall and CPU time.
+     - doc/time-steps.md and the CI run that the README quotes.
+   * - R22
+     - The comparator ladders drew 16.7 uA through the reference's 25 ohm
+       and shortened the DAC step by 0.83 mV.
+     - medium
+     - Ladders of 0.8 to 0.93 uA (rppd units of about 58 kohm), with the 1 pF
+       tap capacitors kept.
+     - ``stage`` prints the DAC step error: 0.83 mV before, 0.02 to 0.10 mV
+       after over the corners and crossings.
+   * - R23
+     - The drawn blocks carried 20 ideal wire estimates, which LVS refuses.
+     - medium
+     - The estimates left avemdac_ota, the boosters and avemdac_cmfb in the
+       change that drew avemdac_amp.
+     - ``signoff run signoff/avemdac_amp.toml`` (drc, lvs, pex, dc_gain), and
+       every extracted row of the README.
+   * - R24
+     - code_for refused codes past 0 or 63, code 63 reached only -0.94%, and a
+       constant step predicted a move from 32 to 63 0.029% wrong.
+     - low
+     - The code is clamped and the verified error is checked against 0.1%.
+       The step law is fitted through readings at codes 0, 32 and 63. Cc went
+       from 22.2 to 23.4 fF and Cf was re-centred, so code 0 reads +1.07% and
+       code 63 -0.99% at tt.
+     - ``tests/test_trim.py`` (+0.99% gives 63, a non-uniform step trims and
+       verifies). The trim bench prints span_code_0_pct and span_code_63_pct.
+   * - R25
+     - At a 0.35 V output the NMOS cascode leaves saturation at 105 C, and the
+       gain at full-scale swing falls to 81.2 to 84.1 dB.
+     - low
+     - VBNC comes from a narrow diode, so the folding node follows the sink's
+       vdsat (design note "NMOS cascode out of saturation at full-scale output").
+     - ``amp_ac`` prints the gain with the outputs held 0.2 V from VCM both
+       ways (project row dc_gain_fullscale, at least 80 dB): 83.5 to 83.9 dB
+       at the 105 C crossings.
