@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUNS := build/signoff/avemdac.sim
 CORNERS := tt,slow_cold,fast_hot
 
-.PHONY: all stage test pytest signoff devices design-benches lock crossings
+.PHONY: all stage test pytest signoff devices design-benches lock crossings steps
 
 all: test
 
@@ -38,6 +38,9 @@ design-benches:
 	  signoff sim signoff/avemdac.toml $$bench --corner tt,slow_cold || exit 1; \
 	done
 
+# each transient bench at its deck's step against a 0.1 ns run; writes doc/time-steps.md
+steps:
+	$(PYTHON) -m sim.time_steps
 
 # the core's layout, drawn by its script into build/gds/avemdac_amp.gds
 .PHONY: layout layout-png

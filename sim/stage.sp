@@ -5,7 +5,7 @@
 vdd vdd 0 {vdd}
 
 * print and largest step, chosen against a 0.1 ns run
-.param tstep=0.5n
+.param tstep=1n
 .csparam tstep={tstep}
 
 * four warm-up conversions, then the eight levels, alternating in sign

@@ -5,6 +5,10 @@
 
 vdd vdd 0 pwl(0 0 1u {vdd})
 
+* print and largest step, chosen against a 0.1 ns run
+.param tstep=1n
+.csparam tstep={tstep}
+
 * levels repeat through full scale; conversions 16 to 20 are judged
 Vin vin 0 pwl(0 0.39
 + 1600.1n 0.39  1600.2n -0.39  1700.1n -0.39  1700.2n 0.25  1800.1n 0.25  1800.2n -0.15
@@ -13,7 +17,7 @@ Vin vin 0 pwl(0 0.39
 .control
 set num_threads=1
 save v(vin) v(dh) v(dl) v(ltp) v(lbp) v(ltn) v(lbn) v(vdd)
-tran 0.1n 2000n uic
+tran $&tstep 2000n uic
 
 let held = v(ltp) - v(lbp) - v(ltn) + v(lbn)
 let worst = 0

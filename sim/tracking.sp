@@ -3,6 +3,10 @@
 
 vdd vdd 0 {vdd}
 
+* print step, which is also the grid that the held charge is read from
+.param tstep=0.1n
+.csparam tstep={tstep}
+
 * 7 cycles in 64 conversions, 0.8 Vpp differential
 .param fsig = {7 / (64 * tconv)}
 Vin vin 0 dc 0 ac 1 sin(0 0.4 {fsig})
@@ -75,7 +79,7 @@ print tau_035_ns tau_055_ns tau_075_ns tau_max_ns tau_spread_ns
 * the sine, four warm-up conversions and 64 recorded ones
 alter vin dc = 0
 save v(xcapnet.bsp) v(xcapnet.bfp) v(xp) v(xcapnet.bsn) v(xcapnet.bfn) v(xn)
-tran 0.1n 6800n 0 1n
+tran $&tstep 6800n 0 1n
 linearize v(xcapnet.bsp) v(xcapnet.bfp) v(xp) v(xcapnet.bsn) v(xcapnet.bfn) v(xn)
 
 * The summing nodes open on P1E at 45 ns and freeze the charge that is held. The
