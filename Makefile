@@ -25,7 +25,7 @@ signoff:
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
 
-test: layout pytest signoff
+test: extracted pytest signoff
 
 # device table that every length in design/ was chosen from
 devices:
@@ -43,11 +43,16 @@ steps:
 	$(PYTHON) -m sim.time_steps
 
 # the core's layout, drawn by its script into build/gds/avemdac_amp.gds
-.PHONY: layout layout-png
+.PHONY: layout layout-png extracted
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 layout:
 	$(KLAYOUT) -r layout/avemdac_amp.py
+
+# Magic's extraction of the core with its fingers merged, the netlist that signoff simulates
+extracted: layout
+	signoff extract signoff/avemdac_amp.toml avemdac_amp
+	$(PYTHON) layout/merge_fingers.py build/extracted/avemdac_amp.spice build/extracted/avemdac_amp_merged.spice
 
 # generates doc/avemdac_amp.png from the layout
 layout-png: layout
@@ -82,3 +87,4 @@ crossings:
 	  < build/crossings/jobs
 	date +%s > build/crossings/finished
 	$(PYTHON) sim/crossings_report.py build/crossings doc/crossings.md
+

@@ -26,6 +26,8 @@ HELD = re.compile(r"^held (\d+) ([-+0-9.eE]+) ([-+0-9.eE]+)\s*$")
 TRIM_LINES = re.compile(r"^trim (\d+)((?: [-+0-9.eE]+){6})\s*$")
 SUPPLY = re.compile(r"^\.param vdd=(\S+)\s*$", re.M)
 CHANGE_NS = 1.5
+STEP = "0.5n"
+STEP_PARAMETER = re.compile(r"^\.param tstep=(\S+)\s*$", re.M)
 TRIM_HIGH = 0.6
 
 TYPICAL = [
@@ -66,7 +68,7 @@ def trim_levels(code, vdd):
     return [0.0 if code >> bit & 1 else vdd for bit in range(6)]
 
 
-def deck(header, netlist, code, levels, rshunt=None, changes=(), vdd=None):
+def deck(header, netlist, code, levels, rshunt=None, changes=(), vdd=None, step=STEP):
     """Conversion run; changes lists (conversion, code) pairs where the code steps mid-run."""
     measured = range(len(WARMUP), len(levels))
     stop = len(levels) * PERIOD_NS
@@ -93,7 +95,7 @@ def deck(header, netlist, code, levels, rshunt=None, changes=(), vdd=None):
     pauses = [conversion * PERIOD_NS - CHANGE_NS for conversion, _ in changes]
     if pauses:
         lines.append(f"stop when time > {pauses[0]:.1f}n")
-    lines.append(f"tran 0.1n {stop:.0f}n")
+    lines.append(f"tran {step} {stop:.0f}n")
     for index, (_, new_code) in enumerate(changes):
         lines += [f"alter vtrim{bit}_src dc = {level}"
                   for bit, level in enumerate(trim_levels(new_code, vdd))]
@@ -156,21 +158,25 @@ class Conversions:
                 raise BenchError(f"{name}: header has no .param vdd line for the trim levels")
             vdd = float(match.group(1))
 
+        # print and largest step; `signoff sim ... --at tstep=0.1n` puts the reference in the header
+        step_match = STEP_PARAMETER.search(header)
+        step = step_match.group(1) if step_match else STEP
+
         header_path = self.folder / f"{name}.header.spice"
         header_path.write_text(header)
         deck_path = self.folder / f"{name}.sp"
         deck_path.write_text(deck(header_path, self.netlist, codes[0], levels,
-                                  changes=changes, vdd=vdd))
+                                  changes=changes, vdd=vdd, step=step))
         result = simulate(deck_path, self.folder / f"{name}.log")
 
         # A run with no operating point is repeated once with 1 Tohm from every node to
-        # ground. At slow_cold most mismatch samples found no operating point without it,
-        # and a held 0.5 pF plate moves by under 0.1 uV in a conversion through it.
+        # ground, and counted. A held 0.5 pF plate moves by under 0.1 uV in a conversion
+        # through it. The row trim_repeats holds the count at zero.
         if result.returncode != 0 and NO_OPERATING_POINT in result.stdout + result.stderr:
             self.repeats += 1
             print(f"{name}: no operating point, repeated with rshunt={RSHUNT}", file=sys.stderr)
             deck_path.write_text(deck(header_path, self.netlist, codes[0], levels, rshunt=RSHUNT,
-                                      changes=changes, vdd=vdd))
+                                      changes=changes, vdd=vdd, step=step))
             result = simulate(deck_path, self.folder / f"{name}.shunted.log")
         if result.returncode != 0:
             raise BenchError(f"ngspice failed on {name} with exit {result.returncode}")

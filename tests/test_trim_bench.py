@@ -111,7 +111,7 @@ def test_trim_levels_follow_the_bits_through_an_inverter():
 
 def test_deck_changes_the_code_between_conversions():
     levels = [0.36, 0.2, 0.36, 0.2, 0.2, 0.36, 0.2, 0.36]
-    text = deck("header.spice", "cells.spice", 32, levels, changes=[(6, 5)], vdd=1.2)
+    text = deck("header.spice", "cells.spice", 32, levels, changes=[(6, 5)], vdd=1.2, step="0.1n")
     lines = text.splitlines()
     pause = lines.index("stop when time > 598.5n")
     run = lines.index("tran 0.1n 800n")
@@ -121,6 +121,7 @@ def test_deck_changes_the_code_between_conversions():
     assert "alter vtrim5_src dc = 1.2" in lines
     assert lines.index("delete all") < resume
     assert "stop when" not in deck("header.spice", "cells.spice", 32, levels)
+    assert "tran 0.5n 800n" in deck("header.spice", "cells.spice", 32, levels).splitlines()
 
 
 def test_run_without_an_operating_point_is_repeated_once_and_counted(monkeypatch, tmp_path):
