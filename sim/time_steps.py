@@ -50,10 +50,8 @@ BENCHES = {
 
 
 # Decks that keep 0.1 ns are still compared with the step that was tried, to show why
-CANDIDATES = {"psrr": "0.5n", "tracking": "0.5n"}
+CANDIDATES = {"tracking": "0.5n"}
 NOTES = {
-    "psrr": "The deck keeps 0.1 ns, because at 0.5 ns the rejection moves by more than 1% of "
-            "its limit at slow_cold.",
     "tracking": "The deck keeps 0.1 ns. Its transient already runs with a largest step of 1 ns, "
                 "so a coarser print step saves little, and the print step is also the grid from "
                 "which the deck reads the held charge at 45.7 ns, which a 0.5 ns grid moves to 45.5 ns.",
