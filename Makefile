@@ -50,8 +50,10 @@ layout:
 	$(KLAYOUT) -r layout/avemdac_amp.py
 
 # Magic's extraction of the core with its fingers merged, the netlist that signoff simulates
+# It runs from a configuration of its own, because signoff/avemdac_amp.toml already names
+# the merged netlist that this target makes.
 extracted: layout
-	signoff extract signoff/avemdac_amp.toml avemdac_amp
+	signoff extract layout/extract.toml avemdac_amp
 	$(PYTHON) layout/merge_fingers.py build/extracted/avemdac_amp.spice build/extracted/avemdac_amp_merged.spice
 
 # generates doc/avemdac_amp.png from the layout
