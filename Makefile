@@ -90,3 +90,14 @@ crossings:
 	date +%s > build/crossings/finished
 	$(PYTHON) sim/crossings_report.py build/crossings doc/crossings.md
 
+# avemdac_ctrl: the self-checking bench around the model, the reset test, and the
+# stock OpenROAD flow in build/flow (setup and hold slack, route violations)
+.PHONY: logic-bench logic-reset flow
+logic-bench:
+	$(PYTHON) -m sim.logic_bench
+
+logic-reset:
+	$(PYTHON) -m sim.logic_bench reset
+
+flow:
+	bash flow/run.sh

@@ -19,6 +19,14 @@ against the reading at the same input before trim, so the offset of the stage
 cancels. The check allows one trim step plus four standard errors of the gain,
 taken from the scatter of the readings about the fitted line, and the part
 fails whenever the verified gain error lies beyond 0.1%, whatever the code.
+
+The tester writes codes directly, so none of those readings goes through the
+chip's load path. After programming, the part is therefore reset, the chip's
+loader writes the stored code from non-volatile memory, the tester reads the
+code back and verifies once more with the code as loaded. A read-back that
+differs from the stored code, a read-back that is missing, and a verifying
+conversion that misses the prediction or 0.1% each fail the part, so a loader
+that reverses the bit order (code 40 loaded as 5) is caught on the tester.
 """
 
 from dataclasses import dataclass, replace
@@ -274,8 +282,25 @@ def verify_code(before, after, gains, code_now, code, law, step_pct=STEP_PCT):
     return replace(verdict, passed=False, reason=reason)
 
 
+@dataclass(frozen=True)
+class TrimRecord:
+    """What the trim read before it chose a code, kept for the check after reload."""
+    before: tuple
+    gain: float
+    code_now: int
+    law: object
+    step_pct: float
+
+
 def trim(convert, steps=STEPS, levels=LEVELS, code_now=CODE_RESET, step_pct=STEP_PCT):
     """Whole tester procedure; convert(inputs, code) returns one residue per input."""
+    gain, code, verdict, _ = trim_with_record(convert, steps, levels, code_now, step_pct)
+    return gain, code, verdict
+
+
+def trim_with_record(convert, steps=STEPS, levels=LEVELS, code_now=CODE_RESET,
+                     step_pct=STEP_PCT):
+    """As trim, and also the TrimRecord that verify_after_reload needs."""
     inputs = [v for level in levels for v in dithered_inputs(level, steps)]
     before = _read(convert, inputs, code_now)
     gain = fit_gain(before)
@@ -289,7 +314,56 @@ def trim(convert, steps=STEPS, levels=LEVELS, code_now=CODE_RESET, step_pct=STEP
 
     checks = dithered_inputs(VERIFY_LEVEL, steps)
     after = _read(convert, checks, code)
-    return gain, code, verify_code(before, after, gains, code_now, code, law, step_pct)
+    record = TrimRecord(tuple(before), gain, code_now, law, step_pct)
+    return gain, code, verify_code(before, after, gains, code_now, code, law, step_pct), record
+
+
+def read_back(read_code):
+    """Code that the part reads back after its reload, or None where none came back."""
+    code = read_code()
+    if code is None:
+        return None
+    if isinstance(code, bool) or not isinstance(code, int):
+        raise TrimError(f"read-back is not an integer code: {code!r}")
+    return code
+
+
+def verify_after_reload(reset, read_code, convert, stored_code, record, steps=STEPS):
+    """Verdict on the part after a reset and the loader's write of the stored code.
+
+    reset() resets the part and returns once the loader has written the code
+    from non-volatile memory and the stage flags its codes valid. read_code()
+    returns the code the part holds, or None where the read gave nothing.
+    convert(inputs) returns one residue per input at the code as loaded, which
+    the tester does not write. record is the trim's TrimRecord, so the verifying
+    conversion is judged as the one after the trim: against the gain predicted
+    for the stored code and against 0.1%. The conversion runs even when the
+    read-back fails, so the verdict carries the gain that the loaded code gave.
+    """
+    if isinstance(stored_code, bool) or not isinstance(stored_code, int) \
+            or not 0 <= stored_code <= CODE_MAX:
+        raise TrimError(f"stored code must be an integer within 0 to {CODE_MAX}, "
+                        f"got {stored_code!r}")
+    reset()
+    code = read_back(read_code)
+
+    inputs = dithered_inputs(VERIFY_LEVEL, steps)
+    residues = list(convert(inputs))
+    if len(residues) != len(inputs):
+        raise TrimError(f"{len(inputs)} inputs gave {len(residues)} residues")
+    after = [Reading(v, r) for v, r in zip(inputs, residues)]
+    verdict = verify(record.before, after, record.gain, record.code_now, stored_code,
+                     step_pct=record.step_pct, law=record.law)
+
+    if code is None:
+        reason = f"no code read back after reload, stored {stored_code}"
+    elif code != stored_code:
+        reason = f"read back code {code} after reload, stored {stored_code}"
+    else:
+        return verdict
+    if not verdict.passed:
+        reason = f"{reason}; {verdict.reason}"
+    return replace(verdict, passed=False, reason=reason)
 
 
 def _read(convert, inputs, code):

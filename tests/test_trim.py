@@ -358,3 +358,192 @@ def test_noisy_parts_with_the_capacitor_law_trim_and_verify():
         failed += not verdict.passed
     assert failed == 0
     assert worst < 0.06
+
+
+# check after reload (R17): reset, the loader writes the stored code, read back, verify
+
+
+def reversed_bits(code):
+    return int(f"{code:06b}"[::-1], 2)
+
+
+class ReloadedPart:
+    """A part with the capacitor law whose register resets to 32 at reset and then
+    takes the stored code through the loader; the register drives the trim lines."""
+
+    def __init__(self, error_pct, seed, noise=0.3e-3, loader=None, lines=None, answers=True):
+        self.stage = capacitor_stage(error_pct, seed, noise)
+        self.loader = loader or (lambda code: code)
+        self.lines = lines or (lambda code: code)
+        self.answers = answers
+        self.stored = None
+        self.register = None
+        self.calls = []
+
+    def convert_written(self, inputs, code):
+        return self.stage(inputs, code)
+
+    def reset(self):
+        self.calls.append("reset")
+        self.register = trim.CODE_RESET
+        self.register = self.loader(self.stored)
+
+    def read_code(self):
+        self.calls.append("read")
+        return self.register if self.answers else None
+
+    def convert(self, inputs):
+        self.calls.append("convert")
+        return self.stage(inputs, self.lines(self.register))
+
+
+def programmed(part):
+    """Trim the part with codes written directly, then store the chosen code."""
+    gain, code, verdict, record = trim.trim_with_record(part.convert_written)
+    part.stored = code
+    return code, verdict, record
+
+
+def reload(part, code, record):
+    """The tester stores the code in the part's memory, then checks the reload."""
+    part.stored = code
+    return trim.verify_after_reload(part.reset, part.read_code, part.convert, code, record)
+
+
+def test_reversed_bits_known_answers():
+    assert reversed_bits(40) == 5
+    assert reversed_bits(5) == 40
+    assert reversed_bits(32) == 1
+    assert reversed_bits(63) == 63
+
+
+def test_reload_with_a_sound_loader_repeats_the_trim_verdict():
+    # without noise the reading after reload is the reading after trim
+    part = ReloadedPart(0.9, seed=24, noise=0.0)
+    code, verdict, record = programmed(part)
+    assert code == 59
+    after = reload(part, code, record)
+    assert after == verdict
+    assert after.passed, after.reason
+    # the back end's 9-bit steps leave the reading within 0.005% of the true gain
+    assert after.gain == pytest.approx(capacitor_gain(59, 0.9), abs=1e-4)
+    assert part.calls == ["reset", "read", "convert"]
+
+
+def test_trim_with_record_gives_what_trim_gives():
+    first = trim.trim(capacitor_stage(0.41, seed=40))
+    gain, code, verdict, record = trim.trim_with_record(capacitor_stage(0.41, seed=40))
+    assert (gain, code, verdict) == first
+    assert record.gain == gain
+    assert record.code_now == trim.CODE_RESET
+    assert record.law is not None
+    assert len(record.before) == 2 * trim.STEPS
+
+
+def test_noisy_parts_pass_after_reload():
+    failed = []
+    for seed, error_pct in enumerate((-0.95, -0.4, 0.06, 0.5, 0.98)):
+        part = ReloadedPart(error_pct, seed=300 + seed)
+        code, verdict, record = programmed(part)
+        after = reload(part, code, record)
+        if not (verdict.passed and after.passed) or abs(after.error_pct) >= 0.06:
+            failed.append((error_pct, after.reason))
+    assert not failed
+
+
+def part_at_code_40():
+    part = ReloadedPart(0.25, seed=41, noise=0.0)
+    code, verdict, record = programmed(part)
+    assert code == 40 and verdict.passed
+    return part, record
+
+
+def test_reversed_loader_is_caught_by_the_read_back():
+    # the loader puts bit 0 of the stored code on bit 5 of the register: 40 goes in as 5
+    part, record = part_at_code_40()
+    part.loader = reversed_bits
+    after = reload(part, 40, record)
+    assert not after.passed
+    assert after.reason.startswith("read back code 5 after reload, stored 40")
+    # the conversion at code 5 is 35 steps of gain away
+    assert after.error_pct > 1.0
+    assert "beyond" in after.reason or "differs" in after.reason
+
+
+def test_reversed_trim_lines_are_caught_by_the_verifying_conversion():
+    # the register reads back 40, but the lines carry it reversed to the stage
+    part, record = part_at_code_40()
+    part.lines = reversed_bits
+    after = reload(part, 40, record)
+    assert not after.passed
+    assert "read back" not in after.reason
+    assert "differs from the predicted" in after.reason
+
+
+def test_missing_read_back_fails_even_when_the_conversion_passes():
+    part, record = part_at_code_40()
+    part.answers = False
+    after = reload(part, 40, record)
+    assert not after.passed
+    assert after.reason == "no code read back after reload, stored 40"
+    assert after.gain == pytest.approx(after.predicted, abs=1e-4)
+    assert abs(after.error_pct) < 0.05
+
+
+@pytest.mark.parametrize("stored, read", [(40, 5), (5, 40)])
+def test_unequal_read_back_fails_in_both_orders(stored, read):
+    # the verdict names each code in its place, and predicts from the stored code
+    part, record = part_at_code_40()
+    part.loader = reversed_bits
+    after = reload(part, stored, record)
+    assert not after.passed
+    assert after.reason.startswith(f"read back code {read} after reload, stored {stored}")
+    assert after.predicted == pytest.approx(
+        record.gain * record.law.gain(stored) / record.law.gain(record.code_now), abs=1e-12)
+
+
+def test_verifying_conversion_beyond_the_limit_fails_after_reload():
+    # read back correctly, but the end code leaves the part beyond 0.1%
+    part = ReloadedPart(1.25, seed=12)
+    code, verdict, record = programmed(part)
+    assert code == 63
+    after = reload(part, code, record)
+    assert part.register == 63
+    assert not after.passed
+    assert abs(after.error_pct) > 0.1
+    assert "beyond 0.1%" in after.reason
+
+
+def test_gain_moved_since_trim_fails_after_reload():
+    # the stage reads 0.2% high after reload although the code came back right
+    part = ReloadedPart(0.3, seed=42)
+    code, verdict, record = programmed(part)
+    assert verdict.passed
+    part.stage = capacitor_stage(0.5, seed=43)
+    after = reload(part, code, record)
+    assert part.register == code
+    assert not after.passed
+    assert after.error_pct > 0.1
+
+
+@pytest.mark.parametrize("answer", ["40", 40.0, True])
+def test_garbled_read_back_fails_clearly(answer):
+    part, record = part_at_code_40()
+    part.read_code = lambda: answer
+    with pytest.raises(TrimError, match="not an integer code"):
+        reload(part, 40, record)
+
+
+@pytest.mark.parametrize("stored", [-1, 64, 40.0, None])
+def test_stored_code_outside_the_array_fails(stored):
+    part, record = part_at_code_40()
+    with pytest.raises(TrimError, match="stored code"):
+        reload(part, stored, record)
+
+
+def test_converter_that_drops_a_reading_after_reload_fails():
+    part, record = part_at_code_40()
+    full = part.convert
+    part.convert = lambda inputs: full(inputs)[:-1]
+    with pytest.raises(TrimError, match="residues"):
+        reload(part, 40, record)
