@@ -101,3 +101,8 @@ logic-reset:
 
 flow:
 	bash flow/run.sh
+
+# generates the doc/*.png curves of the datasheet from tt runs of the benches in build/plots
+.PHONY: plots
+plots:
+	$(PYTHON) -m sim.plots
