@@ -33,13 +33,13 @@ real-number model of the stage serves system simulation.
 ## Results
 
 Every figure below comes from the `signoff run` that .ci/run made of commit
-94546c1 in a clean clone, with an empty HOME. That run took 986 s of wall time
-and 101.5 CPU minutes on eight cores, the planted faults included, and its
-verdicts were SIGNOFF OPEN for signoff/avemdac.toml (only the parts that were
-not built then were open) and SIGNOFF PASS for signoff/avemdac_amp.toml. Worst
-is the worst of tt, slow_cold (ss, 1.14 V, -40 C) and fast_hot (ff, 1.26 V, 105
-C), or of the eight mismatch seeds where the row has them. The model, logic and
-flow rows were not built at that commit.
+f0b9c78 in a clean clone, with an empty HOME. That run took 1203 s of wall time
+and 136 CPU minutes on eight cores, the four planted faults included, and both
+configurations ended SIGNOFF PASS. Worst is the worst of tt, slow_cold (ss, 1.14
+V, -40 C) and fast_hot (ff, 1.26 V, 105 C), or of the eight mismatch seeds where
+the row has them. The last column gives the worst figure of the rows that are
+now judged on the extracted core, from the CI run of commit e935d56, when the
+core was still a schematic with wire estimates.
 
 | Row | Limit | tt | Worst | Where | Worst on the schematic core (e935d56) | Source |
 |---|---|---|---|---|---|---|
@@ -60,13 +60,13 @@ flow rows were not built at that commit.
 | psrr | at least 50 dB | 58.69 | 57.6 | slow_cold | 60.82 | extracted core |
 | psrr_mismatch | at least 50 dB | 55.29 to 59.88 | 55.29 | tt sample 6 | 57.7 | extracted core |
 | noise | at most 200 uV | 185.3 | 185.3 | tt temp=105 |  | extracted core |
-| model_agreement | at most 1 mV | not built | | | | pending |
-| model_sndr (stretch) | at least 57 dB | not built | | | | pending |
-| logic_bench | at most 0 | not built | | | | pending |
-| logic_reset | at most 0 | not built | | | | pending |
-| flow_setup | at least 0 ns | not built | | | | pending |
-| flow_hold | at least 0 ns | not built | | | | pending |
-| flow_route | at most 0 | not built | | | | pending |
+| model_agreement | at most 1 mV | 0.0328 | 0.0328 | tt |  | model against extracted core |
+| model_sndr (stretch) | at least 57 dB | 59.68 | 59.68 | tt |  | model |
+| logic_bench | at most 0 | 0 | 0 | tt |  | Icarus |
+| logic_reset | at most 0 | 0 | 0 | tt |  | Icarus |
+| flow_setup | at least 0 ns | 47.7 | 47.7 | slow and fast |  | OpenROAD flow |
+| flow_hold | at least 0 ns | 0.254 | 0.254 | slow and fast |  | OpenROAD flow |
+| flow_route | at most 0 | 0 | 0 | slow and fast |  | OpenROAD flow |
 | tracking_h3 | at most -70 dBc | -85 | -79.52 | slow_cold |  | schematic |
 | tracking_tau | at most 2 ns | 0.3897 | 0.5834 | slow_cold |  | schematic |
 | tracking_spread | at most 0.2 ns | 0.05955 | 0.1359 | slow_cold |  | schematic |
@@ -128,6 +128,60 @@ doc/time-steps.md. The tables in both files name the commit they ran on.
 |---|---|
 | tests/test_trim.py::test_gain_outside_trim_range_fails | It expects a code past 63 to be refused. The procedure now clamps the code and lets the verifying conversion and the check against 0.1% decide, so the test is an expected failure |
 
+## Model and logic
+
+model/avemdac_model.sv is a real-number SystemVerilog model of the stage. It
+tracks the input through a pole whose time constant follows the input level,
+redistributes the charge with the trimmed Cs/Cf, and then slews and settles with
+the amplifier's finite gain. Its comparators carry their offsets, and its noise is
+seeded. The `model` bench takes every parameter from block runs at the same corner
+(amp_ac, comparator, tracking, noise and stage runs, and the trim law from the
+stage at codes 0, 32 and 63), writes them into its run folder, and compares the
+model with the transistor stage at 64 levels over full scale and four trim codes.
+The 64 levels keep 20 mV away from the comparator thresholds, because inside the
+stage the comparators trip below 94 mV, inside the 98 mV that the
+comparator bench reads on its own. The `model_sndr` bench runs the model as the
+first stage of an ideal 10-bit pipeline on a coherent 1 MHz sine.
+
+avemdac_ctrl (rtl/avemdac_ctrl.sv) holds the trim code and the stage code.
+
+| Port | Direction | Width | Meaning |
+|---|---|---|---|
+| clk | in | 1 | 10 MHz converter clock; a rising edge ends one conversion |
+| rst_n | in | 1 | active low, released synchronously to clk |
+| trim_we | in | 1 | the loader's write enable, one clock |
+| trim_wdata | in | 6 | stored trim code, bit 0 goes to TRIM0 |
+| TRIM0..TRIM5 | out | 1 each | trim lines to the stage, code 32 after reset |
+| trim_rdata | out | 6 | read-back of the trim lines for the tester's check after reload |
+| DH, DL | in | 1 each | comparator decisions, held from the fall of P1 through P2 |
+| code | out | 2 | stage code in two's complement: 11 is -1, 00 is 0, 01 is +1 |
+| valid | out | 1 | the code belongs to a settled conversion at the written trim code |
+
+(DH, DL) = (0, 0) gives D = -1, (0, 1) gives 0 and (1, 1) gives +1. The bubble
+(1, 0) is corrected to 0. Valid stays low after reset until the loader has
+written, the 20 conversions of the start-up window have passed, and one whole
+conversion has run with the written code. A later write drops valid for one
+conversion. The tester's check after reload is `verify_after_reload` in
+avemdac/trim.py: the part is reset, the loader writes the stored code, the
+tester reads it back and verifies it with one more conversion.
+
+`make logic-bench` and `make logic-reset` run the self-checking bench around the
+model and the reset test in Icarus, and `make flow` takes avemdac_ctrl through
+the kit's stock OpenROAD flow at slow and fast corners with a 5% derate, in
+build/flow. doc/datasheet.md describes the stage for an integrator.
+
+## Open findings
+
+These were seen in runs and are not limits of the specification, so they stand
+here rather than in signoff/pending.
+
+| Finding | Seen in |
+|---|---|
+| In the stage, the comparators trip below 94 mV, against 98 mV on their own. A likely cause is the ladder taps, which recover from kickback with a time constant of about one conversion since the ladders draw under 1 uA. The back end corrects up to 100 mV of threshold error | model bench, 64-level run |
+| The amplify loop gain reads 92 dB at 1 Hz but about 67 dB from 30 Hz to 10 kHz. The DC-path inductors of the small-signal decks resonate with Cf near 7 Hz, which may set the 1 Hz reading apart, and the dc_gain row reads at 1 Hz. This was not investigated further | `make plots`, loop-gain curve |
+| The output common mode at the end of P2 sits 13 to 41 mV below VCM in the transient, while the small-signal decks hold it within 2.1 mV | stage bench, crossing runs |
+| The unboosted gain is 42.7 to 46.0 dB, short of the plan's 48 dB target, while the boosted gain meets 80 dB with 8.6 dB to spare | amp_ac, crossing runs |
+
 ## Use
 
     make stage    # the stage at typical, with its transfer
@@ -155,6 +209,7 @@ Other targets:
 | `make design-benches` | the switch, comparator and operating-point benches at tt and slow_cold |
 | `make logic-bench`, `make logic-reset` | the Icarus benches of avemdac_ctrl |
 | `make flow` | avemdac_ctrl through the stock OpenROAD flow in build/flow |
+| `make plots` | the datasheet's curves in doc/, from tt runs |
 | `make lock` | copies the locked limits from the shared lock folder |
 
 ## Layout of the repository
@@ -170,4 +225,4 @@ Other targets:
 | avemdac/ | Product code for the test floor: trim procedure, supply-rejection and tracking measurements |
 | signoff/ | Configurations, locked limits and the pending list |
 | tests/ | pytest tests, test cases, planted faults |
-| doc/ | Design review, crossing runs, time steps, device table, notes on design failures |
+| doc/ | Datasheet and its curves, design review, crossing runs, time steps, device table, notes on design failures |

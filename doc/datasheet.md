@@ -1,0 +1,340 @@
+# avemdac datasheet
+
+avemdac is the first stage of a 10-bit, 10 MS/s pipeline ADC, delivered as a hard
+macro on IHP SG13G2. It is a 1.5-bit multiplying DAC built from sg13_lv transistors
+and cap_cmim capacitors on one 1.2 V supply. The stage samples a 0.8 Vpp
+differential input, decides D = -1, 0 or +1 with two comparators at -100 mV and
++100 mV, and hands the next stage the residue
+
+    Vres = 2 Vin - D Vref,    Vref = VREFP - VREFN = 0.4 V
+
+The amplifier is a PMOS-input folded cascode whose NMOS and PMOS cascodes are
+gain-boosted, so a single-pole amplifier reaches the DC gain of a multi-stage one.
+The interstage gain is set by Cs/Cf and is trimmed once in production through a
+6-bit capacitor array behind Cf. The chip keeps the code in its own non-volatile
+memory and writes it after every reset through avemdac_ctrl, the digital side that
+comes with the macro.
+
+## Block diagram
+
+```
+                  P1 P1E P2                       TRIM[5:0]
+                      |                               |
+ INP,INN --+--> avemdac_capnet --- XP,XN --->  avemdac_amp  ---> OUTP,OUTN ---> next stage
+           |    Cs, Cf, trim array, TGs,     ota, booster_n, booster_p, cmfb
+           |    bottom-plate and DAC switches        ^ VBP VBPC VBN VBNC VCM
+           |             ^ SP SZ SN                  |
+           |             |                      avemdac_bias <--- IBIAS (10 uA)
+           +--> avemdac_comparator x2 -- DH,DL --> avemdac_drive ---> DH, DL out
+                (own ladder at VCM +- Vref/8)     (phase buffers, decode, drivers)
+```
+
+Cs and Cf are 0.5 pF per side. Both track the input in P1 and are sampled at their
+bottom plates when P1E falls. In P2, Cf flips around the amplifier and Cs moves to
+VREFP, VREFN or VCM as DH and DL select. The comparators take their thresholds from
+resistor ladders between VREFP and VREFN, which draw under 1 uA each so that the
+DAC step is not shortened by the reference impedance.
+Comparator offset up to 100 mV is corrected by the back end, but gain error is not,
+which is why the stage carries its own trim.
+
+The amplifier core avemdac_amp is drawn (layout picture below), and every bench
+that contains it simulates its extracted netlist. The capacitor network, the
+comparators, the bias and the drivers are still schematics with estimated wire
+loads.
+
+![avemdac_amp layout](avemdac_amp.png)
+
+*The drawn amplifier core, rendered from the layout by `make layout-png`.*
+
+## Pins
+
+### avemdac
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD | supply | 1.2 V (1.14 to 1.26 V) |
+| VSS | supply | Ground |
+| INP, INN | analog in | Differential input, 0.55 V common mode, 0.8 Vpp differential full scale |
+| OUTP, OUTN | analog out | Residue at VCM, 0.35 to 0.75 V per side, held by the next stage at the end of P2 |
+| VREFP, VREFN | analog in | DAC references, 0.75 V and 0.35 V |
+| VCM | analog in | Input and output common mode, 0.55 V |
+| IBIAS | analog in | Bias current of 10 uA, sourced into the pin |
+| P1 | digital in | Sampling phase, active high |
+| P1E | digital in | Early sampling phase for the bottom-plate switches, active high |
+| P2 | digital in | Amplify phase, active high |
+| TRIM0..TRIM5 | digital in | Gain trim code, TRIM0 is the LSB, static during conversion |
+| DH | digital out | High comparator, high when Vin > +100 mV |
+| DL | digital out | Low comparator, high when Vin > -100 mV |
+
+DH and DL are latched when P1 falls and hold until the next P1 falls. The pair
+(DH, DL) reads (0, 0) for D = -1, (0, 1) for D = 0 and (1, 1) for D = +1.
+
+### avemdac_ctrl
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| clk | in | 1 | 10 MHz converter clock, its rising edge ends a conversion |
+| rst_n | in | 1 | Reset, active low, asserted asynchronously and released synchronously |
+| trim_we | in | 1 | Write enable of the loader's register port, one clock |
+| trim_wdata | in | 6 | Stored trim code, bit 0 goes to TRIM0 |
+| TRIM0..TRIM5 | out | 1 each | Trim lines to the stage |
+| trim_rdata | out | 6 | Read-back of the trim lines, {TRIM5, ..., TRIM0} |
+| DH, DL | in | 1 each | Comparator decisions from the stage |
+| code | out | 2 | Stage code D in two's complement: -1 = 11, 0 = 00, +1 = 01 |
+| valid | out | 1 | High when code may be used |
+
+| Parameter | Default | Meaning |
+|---|---|---|
+| STARTUP_CONVERSIONS | 20 | Conversions after reset before a code may be valid |
+| TRIM_RESET | 32 | Trim code after reset, a gain of exactly two |
+
+The trim register resets to 32 and loses its code at every reset, so the chip's
+loader must write the stored code after each one. The bubble (DH, DL) = (1, 0) is
+decoded as D = 0. valid stays low until the loader has written, the start-up
+window has passed and one whole conversion has run with the written code. A code
+is therefore never flagged valid at the untrimmed gain or while the common-mode
+loops are still settling.
+
+## Operating conditions
+
+| Quantity | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply VDD | 1.14 | 1.2 | 1.26 | V |
+| Temperature | -40 | 27 | 105 | C |
+| Conversion rate | | 10 | | MS/s |
+| Differential full scale | | 0.8 | | Vpp |
+| Input and output common mode VCM | | 0.55 | | V |
+| VREFP | | 0.75 | | V |
+| VREFN | | 0.35 | | V |
+| Bias current into IBIAS | | 10 | | uA |
+| Output swing per side | 0.35 | | 0.75 | V |
+| Next-stage load per side | | 0.5 | | pF |
+
+The figures above are the conditions the stage is designed and verified for. The
+benches drive the references and VCM through 25 ohm with 20 pF of decoupling each,
+feed the input through 50 ohm per side, and put a current source with 10 Mohm in
+parallel on IBIAS. The residue drives a transmission gate and a 0.5 pF cap_cmim per
+side, whose bottom-plate switch opens when the next stage's P2E falls.
+The figures hold for reference and VCM lines of that impedance or lower, because
+the DAC step moves with the drop across the reference impedance.
+
+## Phase timing
+
+One conversion takes 100 ns. Every phase must come from a CMOS driver with edges of
+about 100 ps (the benches use a kit sg13g2_inv_4).
+
+| Phase | High, in each 100 ns | What happens |
+|---|---|---|
+| P1 | 0 to 46 ns | Cs, Cf and the selected trim units track the input. The outputs are shorted and the CMFB refresh capacitors charge |
+| P1E | 0 to 45 ns | Bottom-plate switches close. Their opening 1 ns before P1 sets the sampling instant |
+| P1 falls | 46 ns | Both comparators decide, and DH and DL are latched |
+| P2 | 48 to 98 ns | Cf flips to the outputs, Cs goes to the reference that DH and DL chose |
+| P2E (next stage) | 48 to 97 ns | The next stage holds the residue when its own bottom-plate switch opens |
+
+The 2 ns gaps between P1 and P2 carry the comparator decision and the DAC decode.
+P1 and P2 must never overlap. The next stage takes the residue when its P2E falls,
+1 ns before P2 falls, so the amplify window is 49 ns.
+
+## Gain trim
+
+A higher trim code lowers the gain. Code 32 gives a gain of two by design, and the
+array is sized to reach at least +0.97% at code 0 and -0.97% at code 63, in steps
+of about 0.031%. The step is not constant, because the gain follows
+1 + Cs / (Cf + code d), and it shrinks by about 8% from code 0 to code 63. The tester therefore reads the gain at
+three codes and fits its own step law per part.
+
+The tester procedure is the Python package `avemdac.trim`, which a test floor
+installs. It works only through the back end's readings, so it needs no access to
+the analog outputs. The procedure is as follows.
+
+1. Reset the part. The trim register comes up at code 32.
+2. At code 32, convert 256 inputs around 0.20 V and 256 inputs around 0.36 V, both
+   inside the D = +1 segment. The inputs of a level are stepped evenly across one
+   back-end step (1.5625 mV at the residue, 9 bits over 0.8 V), so that the mean
+   resolves far below one step. The gain is the least-squares slope of residue
+   against input.
+3. Repeat step 2 at codes 0 and 63. The quadratic through the three gains is the
+   step law. When a mean step of the law lies outside half to twice 0.031% a code,
+   the trim input is dead, reversed or miswired, and the part fails.
+4. Take the code whose gain on the step law lies nearest two. A code beyond 0 or 63
+   is clamped.
+5. Write the code and convert 256 inputs around 0.20 V. The change of the mean
+   residue against code 32 at the same input gives the gain after trim, with the
+   stage offset cancelled. The part passes when that gain lies within one trim step
+   plus four standard errors of the predicted gain, and within 0.1% of two.
+6. Store the code in non-volatile memory.
+7. Reset the part, let the loader write the stored code and wait for valid. Read
+   trim_rdata back and compare it with the stored code, then repeat the check of
+   step 5 at the code as loaded. A missing or wrong read-back, or a failed check,
+   fails the part, so a loader that reverses the bit order is caught on the tester.
+
+Steps 1 to 5 are `trim.trim_with_record(convert)` and step 7 is
+`trim.verify_after_reload(reset, read_code, convert_as_loaded, stored_code,
+record)`. The tester supplies the callables. `convert(inputs, code)` writes the code
+and returns one residue per input, read through the back end. `convert_as_loaded`
+does the same without writing, so that the code as loaded is the one measured.
+`reset` returns once valid is high, and `read_code` returns trim_rdata, or None when
+nothing came back. For example:
+
+```python
+from avemdac import trim
+
+gain, code, verdict, record = trim.trim_with_record(convert)
+if verdict.passed:
+    store(code)
+    reload = trim.verify_after_reload(reset, read_code, convert_as_loaded, code, record)
+    passed = reload.passed
+```
+
+Each level costs 256 conversions, so one part takes 2048 conversions with both
+checks, about 0.2 ms of conversion time at 10 MS/s.
+
+## Main curves
+
+Every curve below is generated by sim/plots.py. `make plots` runs the benches it
+needs at tt, one run folder each under build/plots/, and draws the PNGs from their
+outputs. The plot decks (sim/plot_settling.sp, sim/plot_loops.sp and
+sim/plot_noise.sp) are run as benches of a configuration that the script writes
+into build/plots/ on top of the project's own. The curves shown here come from one
+`make plots` run at commit 593da33, with avemdac_amp extracted and every other
+block a schematic.
+
+### Residue transfer
+
+![Residue over 64 levels, transistors and model](residue_transfer.png)
+
+*Held residue of the transistor stage and of the real-number model at 64 input
+levels, 20 mV or more from a threshold, at tt. The levels run at codes 16, 32, 40
+and 56 in turn, so the model's trim term is checked between its three readings. The
+model takes its parameters from block runs of the same bench. The largest
+difference was 0.033 mV. Transistors with avemdac_amp extracted and the other blocks
+as schematics, and the model, from `signoff sim signoff/avemdac.toml model --corner
+tt -j 1 --out build/plots/model`.*
+
+### Settling of a full-scale step
+
+![Settling of a full-scale step](settling.png)
+
+*The input steps from -0.39 V to +0.39 V and back, so the residue swings between
+-0.38 V and +0.38 V. The upper plot shows the differential output and the voltage
+held across the next-stage capacitors. The lower plot shows how far the held
+voltage lies from the value that a ten times longer amplify phase reaches, within
+the amplify phase. At the hold instant (97.5 ns) the error was 0.023 mV for the
+rising step and 0.001 mV for the falling one. Transistors with avemdac_amp
+extracted, from the plot_settling bench (sim/plot_settling.sp, 0.1 ns step) in
+`make plots`, at tt.*
+
+### Loop gain
+
+![Loop gain of the amplify and booster loops](loop_gain.png)
+
+*Differential loop gain of the amplify configuration and of both booster loops, by
+Tian's method at the loop-break ports, as the stb bench measures it. The crossovers
+were 32 MHz for the amplify loop (85.0 degrees of margin), 97 MHz for the NMOS
+booster (63.5 degrees) and 83 MHz for the PMOS booster (67.4 degrees). Below 1 kHz
+the deck's DC paths set the response, so the curves start there. Note that the
+amplify loop gain levels off near 67 dB between about 30 Hz and 10 kHz, about 20 dB
+below what the open-loop gain of the dc_gain row (read at 1 Hz) and a feedback
+factor of 0.45 would give. The cause has not been looked into. Transistors with
+avemdac_amp extracted, from the plot_loops bench (sim/plot_loops.sp) in `make plots`,
+at tt.*
+
+### Noise
+
+![Amplify-phase noise spectrum](noise.png)
+
+*Output noise density of the amplify phase divided by the stage gain of two, at tt
+and 105 C, with the five largest device contributors. The grey curve is unweighted.
+The black curve and the contributors are weighted by the transfer onto the next
+stage's capacitors, as in the noise bench. The weighted total was 154 uV rms. Most
+of it comes from the input pair (XM24 and XM0, about 62 uV each) and the PMOS
+current sources above the outputs (XM14 and XM8, about 55 uV each). The device
+names are those of the extracted netlist. The sampling noise on Cs and Cf adds to
+this in power, and the noise row holds both. An estimate from .noise, with
+avemdac_amp extracted, from the plot_noise bench (sim/plot_noise.sp) in `make
+plots` with `--at temp=105`.*
+
+### Gain error and trim
+
+![Gain error before and after trim](gain_error.png)
+
+*Interstage gain error of eight mismatch seeds at tt and 27 C, at code 32 and after
+the trim procedure. The code that each seed was given is printed beside its bar.
+Before trim the error lay between -0.099% and -0.022%, and after trim between
+-0.013% and +0.010%, with codes 29 to 31. Transistors with avemdac_amp extracted,
+from `signoff sim signoff/avemdac.toml trim --corner tt --samples 8 -j 1 --out
+build/plots/trim`.*
+
+![Gain against trim code](trim_law.png)
+
+*Gain error against code for the same eight seeds. The dots are the gains read at
+codes 0, 32 and 63, and the lines are the quadratic step law through them, from
+which the procedure takes its code (squares). The lower plot shows the codes near
+the chosen ones. Transistors with avemdac_amp extracted, from the same trim run.*
+
+### Model output spectrum
+
+![Model output spectrum at 1 MHz](model_spectrum.png)
+
+*Spectrum of 4096 samples of the real-number model as the first stage of an ideal
+10-bit pipeline (seven ideal 1.5-bit stages and a 2-bit flash, with digital
+correction), for a 0.39 V sine at 0.999 MHz. The SNDR was 59.68 dB. The model's
+parameters come from block runs at tt with avemdac_amp extracted. Model, from
+`signoff sim signoff/avemdac.toml model_sndr --corner tt -j 1 --out
+build/plots/model_sndr`.*
+
+## Performance
+
+The table below holds every row of the specification and every project row, at each
+corner where the row is run. The corners are tt (1.2 V, 27 C), slow_cold (ss,
+1.14 V, -40 C, worst-case passives) and fast_hot (ff, 1.26 V, 105 C, best-case
+passives). Rows with mismatch seeds give the range over their eight seeds. "not run"
+marks a corner that the row does not cover. "extracted core" means the transistor
+stage with avemdac_amp extracted and the other blocks as schematics (signoff's
+values.csv calls such a figure schematic, because the other blocks are). The
+figures come from the `signoff run signoff/avemdac.toml` that .ci/run made of
+commit f0b9c78 in a clean clone (its spec/values.csv).
+
+
+| Row | Quantity | Limit | Unit | Source | tt | slow_cold | fast_hot |
+|---|---|---|---|---|---|---|---|
+| function_tt | Residue error, eight levels across full scale | at most 5 | mV | extracted core | 0.1507 | not run | not run |
+| function | Residue error, eight levels across full scale | at most 5 | mV | extracted core | 0.1507 | 0.1182 | 0.2108 |
+| startup | Residue error after a supply ramp from zero, conversions 16 to 20 | at most 5 | mV | extracted core | 0.0987 | 0.07626 | 0.1806 |
+| power | Supply power at 10 MS/s | at most 1.5 | mW | extracted core | 0.5856 | not run | not run |
+| settling | Settling error after a full-scale step, against a tenfold amplify phase | at most 0.5 | mV | extracted core | 0.0239 | 0.0133 | 0.0803 |
+| gain_error | Interstage gain error after trim, code set at tt and held (8 seeds) | -0.1 to 0.1 | % | extracted core | -0.01257 to 0.0098 | 0.00927 to 0.02652 | -0.03028 to 0.00791 |
+| gain_error_untrimmed | Interstage gain error before trim (8 seeds) | printed | % | extracted core | -0.09928 to -0.02167 | not run | not run |
+| dc_gain | OTA DC gain, booster loops closed | at least 80 | dB | extracted core | 93.53 | 96.91 | 88.63 |
+| pm_amplify | Phase margin, differential loop in the amplify configuration | at least 60 | deg | extracted core | 84.99 | 87.46 | 83.38 |
+| pm_booster_n | Phase margin, NMOS-cascode booster loop | at least 60 | deg | extracted core | 63.49 | 62.31 | 64.37 |
+| pm_booster_p | Phase margin, PMOS-cascode booster loop | at least 60 | deg | extracted core | 67.41 | 65.39 | 69.36 |
+| pm_amplify_cm | Phase margin, common-mode loop in the amplify configuration | at least 60 | deg | extracted core | 87.74 | 88.45 | 88.45 |
+| pm_booster_n_cm | Phase margin, common-mode loop of the NMOS-cascode booster | at least 60 | deg | extracted core | 72.44 | 71.05 | 75.59 |
+| pm_booster_p_cm | Phase margin, common-mode loop of the PMOS-cascode booster | at least 60 | deg | extracted core | 77.87 | 78.93 | 76.13 |
+| psrr | Residue disturbance from a 20 mVpp 1 MHz supply tone, below the tone | at least 50 | dB | extracted core | 58.69 | 57.6 | 60.5 |
+| psrr_mismatch | Supply rejection under mismatch (8 seeds) | at least 50 | dB | extracted core | 55.29 to 59.88 | not run | not run |
+| noise | Input-referred noise at 105 C, sampling and amplify, .noise estimate | at most 200 | uV rms | extracted core | 185.3 (105 C) | not run | not run |
+| model_agreement | Model residue against the transistors over 64 levels | at most 1 | mV | model and extracted core | 0.0328 | not run | not run |
+| model_sndr | Model SNDR as the first stage of an ideal pipeline, 1 MHz (stretch) | at least 57 | dB | model | 59.68 | not run | not run |
+| logic_bench | Failed checks of the self-checking bench around the model | at most 0 |  | logic (Icarus) | 0 | not run | not run |
+| logic_reset | Unknown outputs after reset | at most 0 |  | logic (Icarus) | 0 | not run | not run |
+| flow_setup | Worst setup slack, slow and fast corners, 5% derate | at least 0 | ns | OpenROAD flow | 47.7 (slow and fast) | not run | not run |
+| flow_hold | Worst hold slack, slow and fast corners, 5% derate | at least 0 | ns | OpenROAD flow | 0.254 (slow and fast) | not run | not run |
+| flow_route | Routing violations after detailed routing | at most 0 |  | OpenROAD flow | 0 (slow and fast) | not run | not run |
+| tracking_h3 | Third harmonic of the held charge, full-scale sine, referred to 1 MHz | at most -70 | dBc | schematic | -85 | -79.52 | -90.15 |
+| tracking_tau | Largest tracking time constant over 0.35 to 0.75 V | at most 2 | ns | schematic | 0.3897 | 0.5834 | 0.3268 |
+| tracking_spread | Spread of the tracking time constant over 0.35 to 0.75 V | at most 0.2 | ns | schematic | 0.05955 | 0.1359 | 0.0255 |
+| dc_gain_fullscale | OTA DC gain with each output 0.2 V from VCM, worse sign | at least 80 | dB | extracted core | 92.61 | 96.29 | 84.04 |
+| trim_repeats | Trim runs that needed the 1 Tohm shunt to find an operating point (8 seeds) | at most 0 |  | extracted core | 0 to 0 | not run | not run |
+| decisions | Comparator decisions that differ from the ideal one | at most 0 |  | extracted core | 0 | 0 | 0 |
+
+
+The noise row is an estimate from .noise, because ngspice has no periodic noise
+analysis. Sampling noise is the charge noise on Cs and Cf in P1, amplify noise is
+the P2 output noise weighted by the transfer onto the next stage's capacitors and
+divided by the stage gain of two, and both are added in power. The logic rows come
+from Icarus at the logic level, and the flow rows from the kit's stock OpenROAD
+flow, which times the slow and fast corners itself with a 5% derate. The drawn core
+has a configuration of its own (signoff/avemdac_amp.toml), which holds its DRC, its
+LVS and the dc_gain row of the core alone.
