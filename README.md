@@ -39,8 +39,8 @@ configurations ended SIGNOFF PASS. The run of commit b99756f, which added only
 the datasheet, its plotting script and an empty pending list, ended SIGNOFF PASS
 for both configurations too, in 1429 s of wall time and 167 CPU minutes. The
 same benches thus cost 136 to 167 CPU minutes from one run to the next on this
-machine, around the 150 minutes that CI is held to, so a 2-core machine needs
-about 70 to 85 minutes of wall time. Worst is the worst of tt, slow_cold (ss,
+machine, around the 150 minutes that CI is held to, and a 2-core machine would need an
+estimated 70 to 85 minutes of wall time, which was not measured. Worst is the worst of tt, slow_cold (ss,
 1.14 V, -40 C) and fast_hot (ff, 1.26 V, 105 C), or of the eight mismatch seeds
 where the row has them. The last column gives the worst figure of the rows that
 are now judged on the extracted core, from the CI run of commit e935d56, when
