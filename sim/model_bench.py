@@ -483,6 +483,15 @@ def agreement_mv(model, transistor):
     return max(abs(m - t) for m, t in zip(model, transistor)) * 1000
 
 
+def publish_parameters(folder, results, corner):
+    """Parameters from the block runs, written into the run folder and printed; returns the file."""
+    parameters = derive(results)
+    path = folder / "avemdac_model.params"
+    write_parameters(path, parameters, corner)
+    print_parameters(parameters)
+    return path
+
+
 def main():
     corner = os.environ["SIGNOFF_CORNER"]
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
@@ -505,10 +514,7 @@ def main():
             conversions += [(level, code) for level in run_levels]
             transistor += held_residues(f"levels_code_{code}", job.result(), run_levels)
 
-    parameters = derive(results)
-    parameters_path = folder / "avemdac_model.params"
-    write_parameters(parameters_path, parameters, corner)
-    print_parameters(parameters)
+    parameters_path = publish_parameters(folder, results, corner)
 
     model = model_residues(folder, parameters_path, conversions)
     for (level, code), (residue, dh, dl), held in zip(conversions, model, transistor):
@@ -516,6 +522,7 @@ def main():
               f"transistors {held:+.6f} V, difference {(residue - held) * 1e6:+.1f} uV",
               file=sys.stderr)
     print(f"agreement_mv = {agreement_mv([m[0] for m in model], transistor):.4f}")
+
 
 if __name__ == "__main__":
     try:

@@ -105,16 +105,14 @@ def main():
     with concurrent.futures.ThreadPoolExecutor(model_bench.WORKERS) as pool:
         jobs = runs.parameter_jobs(pool)
         results = {name: job.result() for name, job in jobs.items()}
-    parameters = model_bench.derive(results)
-    parameters_path = folder / "avemdac_model.params"
-    model_bench.write_parameters(parameters_path, parameters, corner)
-    model_bench.print_parameters(parameters)
+    parameters_path = model_bench.publish_parameters(folder, results, corner)
 
     samples = model_sine(folder, parameters_path)
     record = [reconstruct(dh + dl - 1, vres) for dh, dl, vres in samples]
     print(f"input_frequency_mhz = {CYCLES / SAMPLES * 10:.5f}")
-    print(f"sndr_db = {sndr_db(record, CYCLES):.2f}")
-    print(f"enob_bits = {(sndr_db(record, CYCLES) - 1.76) / 6.02:.3f}")
+    sndr = sndr_db(record, CYCLES)
+    print(f"sndr_db = {sndr:.2f}")
+    print(f"enob_bits = {(sndr - 1.76) / 6.02:.3f}")
 
 
 if __name__ == "__main__":

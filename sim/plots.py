@@ -13,6 +13,7 @@ import numpy
 
 from avemdac import trim
 from sim import model_sndr_bench
+from sim.model_bench import figures
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build" / "plots"
@@ -61,7 +62,6 @@ LANES = [
 LEVEL_LINE = re.compile(
     r"^level ([-+0-9.eE]+) V code (\d+): model ([-+0-9.eE]+) V \(dh \d, dl \d\), "
     r"transistors ([-+0-9.eE]+) V")
-FIGURE_LINE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 HELD_LINE = re.compile(r"^held (\d+) ([-+0-9.eE]+) ([-+0-9.eE]+)\s*$")
 DEVICE_LINE = re.compile(r"^(x\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_lv_[np]mos)\b", re.I)
 
@@ -106,15 +106,6 @@ def run_folder(bench, where="tt"):
     if not folder.is_dir():
         raise PlotError(f"no run folder {folder.relative_to(ROOT)}")
     return folder
-
-
-def figures(text):
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE_LINE.match(line.strip())
-        if match:
-            found[match.group(1)] = float(match.group(2))
-    return found
 
 
 def columns(path, count):
