@@ -24,5 +24,4 @@ The supply-rejection bench echoed each held residue whole, and echo keeps six
 digits, which is a 1 uV step on a disturbance of about 25 uVpp. Its comparison
 against a 0.1 ns run then moved by 0.51 dB at slow_cold, just over 1% of the
 limit. With the residue and the supply echoed less their nominal values, and on the
-merged netlist, the move
-was 0.44 dB, and the bench runs at 0.5 ns.
+merged netlist, the move was 0.44 dB, and the bench runs at 0.5 ns.
