@@ -35,16 +35,17 @@ real-number model of the stage serves system simulation.
 Every figure below comes from the `signoff run` that .ci/run made of commit
 f0b9c78 in a clean clone, with an empty HOME. That run took 1203 s of wall time
 and 136 CPU minutes on eight cores, the four planted faults included, and both
-configurations ended SIGNOFF PASS. The run of commit b99756f, which added only
-the datasheet, its plotting script and an empty pending list, ended SIGNOFF PASS
-for both configurations too, in 1429 s of wall time and 167 CPU minutes. The
-same benches thus cost 136 to 167 CPU minutes from one run to the next on this
-machine, around the 150 minutes that CI is held to, and a 2-core machine would need an
-estimated 70 to 85 minutes of wall time, which was not measured. Worst is the worst of tt, slow_cold (ss,
-1.14 V, -40 C) and fast_hot (ff, 1.26 V, 105 C), or of the eight mismatch seeds
-where the row has them. The last column gives the worst figure of the rows that
-are now judged on the extracted core, from the CI run of commit e935d56, when
-the core was still a schematic with wire estimates.
+configurations ended SIGNOFF PASS. Two later runs, of b99756f (datasheet,
+plotting script, empty pending list) and of fade2ef (the model benches'
+parameter step shared), also ended SIGNOFF PASS for both configurations, in 1429
+s and 167 CPU minutes and in 1236 s and 147 CPU minutes. The same benches thus
+cost 136 to 167 CPU minutes from one run to the next on this machine, around the
+150 minutes that CI is held to, and a 2-core machine would need an estimated 70
+to 85 minutes of wall time, which was not measured. Worst is the worst of tt,
+slow_cold (ss, 1.14 V, -40 C) and fast_hot (ff, 1.26 V, 105 C), or of the eight
+mismatch seeds where the row has them. The last column gives the worst figure of
+the rows that are now judged on the extracted core, from the CI run of commit
+e935d56, when the core was still a schematic with wire estimates.
 
 | Row | Limit | tt | Worst | Where | Worst on the schematic core (e935d56) | Source |
 |---|---|---|---|---|---|---|
