@@ -25,14 +25,17 @@ XCLK CLKC P1 VDD VSS drive_inv wn=2u wp=4u $ two comparator tails and resets, 90
 
 * DAC decode gated by P2
 * The NAND outputs are the complements, so exactly one of SP, SZ and SN is
-* high in P2 for any DH and DL.
+* high in P2 for any DH and DL. The bubble (DH, DL) = (1, 0) selects VCM, as
+* avemdac_ctrl reads it as D = 0; SZ is P2 and DH xor DL.
 XDHB DHB DH VDD VSS drive_inv wn=0.5u wp=1u $ minimum, settles long before P2
 XDLB DLB DL VDD VSS drive_inv wn=0.5u wp=1u $ minimum, settles long before P2
-XSPN SPB P2 DH VDD VSS drive_nand2 wn=2u wp=3u $ DAC PMOS gates and XSP
+XBOTH BOTHB DH DL VDD VSS drive_nand2 wn=0.5u wp=0.5u $ minimum, settles long before P2
+XEITHER EITHER DHB DLB VDD VSS drive_nand2 wn=0.5u wp=0.5u $ minimum, settles long before P2
+XSPN SPB P2 DH DL VDD VSS drive_nand3 wn=3u wp=3u $ three in series like XSZN, so the three selects switch alike
 XSP SP SPB VDD VSS drive_inv wn=1u wp=2u $ DAC NMOS gates
-XSZN SZB P2 DL DHB VDD VSS drive_nand3 wn=3u wp=3u $ three in series, so wider than XSPN
+XSZN SZB P2 BOTHB EITHER VDD VSS drive_nand3 wn=3u wp=3u $ as XSPN
 XSZ SZ SZB VDD VSS drive_inv wn=1u wp=2u $ as XSP
-XSNN SNB P2 DLB DHB VDD VSS drive_nand3 wn=3u wp=3u $ as XSZN
+XSNN SNB P2 DLB DHB VDD VSS drive_nand3 wn=3u wp=3u $ as XSPN
 XSN SN SNB VDD VSS drive_inv wn=1u wp=2u $ as XSP
 
 * trim units that sample with Cf in P1
