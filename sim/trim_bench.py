@@ -6,6 +6,10 @@ step law, the code is set and verified, and it is then held at the corner of the
 run. In simulation the residue is the held voltage across the next-stage load,
 which is not quantised, so one conversion a level stands in for the back end's
 stepped readings.
+
+`parts` trims two bench-side copies of the stage whose sampling capacitors are
+drawn 0.8% long and 0.8% short, parts that need the array, and `span` reads the
+trim range of the design itself at the run's corner.
 """
 
 import os
@@ -29,6 +33,10 @@ CHANGE_NS = 1.5
 STEP = "0.5n"
 STEP_PARAMETER = re.compile(r"^\.param tstep=(\S+)\s*$", re.M)
 TRIM_HIGH = 0.6
+
+# bench-side copies of the sampling capacitors, the design itself unchanged
+PARTS = (("long", 1.008), ("short", 0.992))
+SAMPLING_CAPACITOR = re.compile(r"^(XCs[pn] \S+ \S+ cap_cmim w=\S+ l=)([0-9.]+)u( .*)?$", re.M)
 
 TYPICAL = [
     (re.compile(r"(cornerMOSlv\.lib mos_)(ss|ff|tt|sf|fs)"), r"\1tt"),
@@ -226,8 +234,28 @@ def check_trim_lines(name, output, codes):
             raise BenchError(f"{name}: conversion {conversion} ran at code {seen}, not {code}")
 
 
-def trim_part(conversions, header, corner):
-    """Step law, code and verdict at the trimming corner, then the gain at the run's corner."""
+def skewed_netlist(text, ratio):
+    """The netlist with both sampling capacitors drawn ratio times as long."""
+    def longer(match):
+        return f"{match.group(1)}{float(match.group(2)) * ratio:.4f}u{match.group(3) or ''}"
+
+    text, count = SAMPLING_CAPACITOR.subn(longer, text)
+    if count != 2:
+        raise BenchError(f"netlist has {count} sampling capacitor lines, expected XCsp and XCsn")
+    return text
+
+
+def spans(gains):
+    """Gain change at codes 0 and 63 from code 32, in %."""
+    return {end: (gains[end] / gains[trim.CODE_RESET] - 1.0) * 100.0
+            for end in (0, trim.CODE_MAX)}
+
+
+def trim_part(conversions, header, corner, prefix=""):
+    """Step law, code and verdict at the trimming corner, then the gain at the run's corner.
+
+    Returns the verdict; every figure is printed with the prefix before its name.
+    """
     typical = typical_header(header)
 
     # step law at the trimming corner
@@ -250,34 +278,70 @@ def trim_part(conversions, header, corner):
         held = conversions.run("trim_corner", header, code, trim.LEVELS)
     trimmed = trim.gain_error_pct(trim.fit_gain(held))
 
-    for end in (0, trim.CODE_MAX):
-        span = (gains[end] / gain - 1.0) * 100.0
-        print(f"span_code_{end}_pct = {span:.5f}")
-    print(f"code = {code}")
-    print(f"untrimmed_pct = {trim.gain_error_pct(gain):.5f}")
-    print(f"predicted_gain_error_pct = {trim.gain_error_pct(verdict.predicted):.5f}")
-    print(f"verified_gain_error_pct = {verdict.error_pct:.5f}")
-    print(f"verify_passed = {int(verdict.passed)}")
+    for end, span in spans(gains).items():
+        print(f"{prefix}span_code_{end}_pct = {span:.5f}")
+    print(f"{prefix}code = {code}")
+    print(f"{prefix}untrimmed_pct = {trim.gain_error_pct(gain):.5f}")
+    print(f"{prefix}predicted_gain_error_pct = {trim.gain_error_pct(verdict.predicted):.5f}")
+    print(f"{prefix}verified_gain_error_pct = {verdict.error_pct:.5f}")
+    print(f"{prefix}verify_passed = {int(verdict.passed)}")
     if verdict.reason:
-        print(f"verify failed: {verdict.reason}", file=sys.stderr)
-    print(f"gain_error_pct = {trimmed:.5f}")
+        print(f"{prefix}verify failed: {verdict.reason}", file=sys.stderr)
+    print(f"{prefix}gain_error_pct = {trimmed:.5f}")
+    return verdict
 
 
-def main():
+def trim_parts(folder, netlist, header, corner):
+    """Each skewed part trimmed at tt and held at the run's corner; returns their repeats."""
+    text = netlist.read_text()
+    verdicts = []
+    repeats = 0
+    for name, ratio in PARTS:
+        part_folder = folder / name
+        part_folder.mkdir(exist_ok=True)
+        part_netlist = part_folder / "cells.spice"
+        part_netlist.write_text(skewed_netlist(text, ratio))
+        conversions = Conversions(part_folder, part_netlist)
+        try:
+            verdicts.append(trim_part(conversions, header, corner, prefix=f"{name}_"))
+        finally:
+            repeats += conversions.repeats
+    print(f"verify_passed = {int(all(verdict.passed for verdict in verdicts))}")
+    return repeats
+
+
+def corner_spans(conversions, header):
+    """Trim range of the design at the run's own corner."""
+    codes = [trim.CODE_RESET] + [c for c in trim.LAW_CODES if c != trim.CODE_RESET]
+    readings = conversions.run_codes("span", header, codes, trim.LEVELS)
+    gains = {code: trim.fit_gain(readings[code]) for code in codes}
+    for end, span in spans(gains).items():
+        print(f"span_code_{end}_pct = {span:.5f}")
+
+
+def main(mode="part"):
     corner = os.environ["SIGNOFF_CORNER"]
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
     header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    if mode == "parts":
+        print(f"repeats = {trim_parts(folder, netlist, header, corner)}")
+        return
     conversions = Conversions(folder, netlist)
     try:
-        trim_part(conversions, header, corner)
+        if mode == "span":
+            corner_spans(conversions, header)
+        elif mode == "part":
+            trim_part(conversions, header, corner)
+        else:
+            raise BenchError(f"unknown mode {mode}; part, parts or span")
     finally:
         print(f"repeats = {conversions.repeats}")
 
 
 if __name__ == "__main__":
     try:
-        main()
+        main(*sys.argv[1:2])
     except (BenchError, trim.TrimError, KeyError, OSError) as error:
         print(f"trim bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -246,3 +246,88 @@ def test_bench_prints_its_repeats_and_fails_when_a_simulation_fails(monkeypatch,
     with pytest.raises(BenchError, match="ngspice failed on trim_law"):
         trim_bench.main()
     assert printed(capsys.readouterr().out) == {"repeats": 1}
+
+
+NETLIST = """.subckt avemdac_capnet VDD VSS INP INN XP XN
+XCsp XP bsp cap_cmim w=18.2u l=18.2u mm_ok=1
+XCfp XP bfp cap_cmim w=18.2u l=17.816u mm_ok=1
+XCsn XN bsn cap_cmim w=18.2u l=18.2u
+XCfn XN bfn cap_cmim w=18.2u l=17.816u mm_ok=1
+.ends avemdac_capnet
+"""
+
+
+def test_skewed_netlist_draws_both_sampling_capacitors_longer_and_nothing_else():
+    longer = trim_bench.skewed_netlist(NETLIST, 1.008).splitlines()
+    assert longer[1] == "XCsp XP bsp cap_cmim w=18.2u l=18.3456u mm_ok=1"
+    assert longer[3] == "XCsn XN bsn cap_cmim w=18.2u l=18.3456u"
+    assert [longer[2], longer[4]] == [NETLIST.splitlines()[2], NETLIST.splitlines()[4]]
+    shorter = trim_bench.skewed_netlist(NETLIST, 0.992).splitlines()
+    assert shorter[1] == "XCsp XP bsp cap_cmim w=18.2u l=18.0544u mm_ok=1"
+
+
+@pytest.mark.parametrize("text", [
+    NETLIST.replace("XCsn XN bsn cap_cmim w=18.2u l=18.2u\n", ""),
+    NETLIST.replace("XCsp XP bsp cap_cmim w=18.2u l=18.2u", "XCsp XP bsp cap_cmim w=18.2u l=18.2"),
+    "",
+])
+def test_skewed_netlist_without_both_sampling_capacitors_fails(text):
+    with pytest.raises(BenchError, match="sampling capacitor lines"):
+        trim_bench.skewed_netlist(text, 1.008)
+
+
+def test_corner_spans_are_read_at_the_run_corner(capsys):
+    stage = SyntheticStage()
+    trim_bench.corner_spans(stage, SLOW_COLD)
+    figures = printed(capsys.readouterr().out)
+    assert [(code, header) for _, header, code in stage.runs] == \
+        [(32, SLOW_COLD), (0, SLOW_COLD), (63, SLOW_COLD)]
+    assert figures["span_code_0_pct"] == pytest.approx(
+        (stage.gain(0) / stage.gain(32) - 1) * 100, abs=1e-5)
+    assert figures["span_code_63_pct"] == pytest.approx(
+        (stage.gain(63) / stage.gain(32) - 1) * 100, abs=1e-5)
+    assert figures["span_code_0_pct"] > 0 > figures["span_code_63_pct"]
+
+
+def test_a_dead_trim_prints_no_span_and_fails_its_verification(capsys):
+    stage = SyntheticStage(step=0.0, ratio=1.01)
+    trim_bench.trim_part(stage, SLOW_COLD, "slow_cold")
+    figures = printed(capsys.readouterr().out)
+    assert figures["span_code_0_pct"] == 0 and figures["span_code_63_pct"] == 0
+    assert figures["verify_passed"] == 0
+
+
+def test_parts_are_trimmed_from_their_own_netlists(monkeypatch, tmp_path, capsys):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(NETLIST)
+
+    def stage_of(folder, path):
+        length = float(path.read_text().split("XCsp XP bsp cap_cmim w=18.2u l=")[1].split("u")[0])
+        return SyntheticStage(ratio=length / 18.2)
+
+    monkeypatch.setattr(trim_bench, "Conversions", stage_of)
+    repeats = trim_bench.trim_parts(tmp_path, netlist, SLOW_COLD, "slow_cold")
+    figures = printed(capsys.readouterr().out)
+    assert repeats == 0
+    assert (tmp_path / "long" / "cells.spice").exists() and (tmp_path / "short" / "cells.spice").exists()
+    # Cs 0.8% long puts the stage 0.4% high, which a higher code brings down
+    assert figures["long_untrimmed_pct"] == pytest.approx(0.4, abs=1e-4)
+    assert figures["short_untrimmed_pct"] == pytest.approx(-0.4, abs=1e-4)
+    assert figures["long_code"] > 32 > figures["short_code"]
+    assert abs(figures["long_gain_error_pct"]) < 0.02 and abs(figures["short_gain_error_pct"]) < 0.02
+    assert figures["verify_passed"] == 1
+
+
+def test_parts_verify_only_when_both_pass(monkeypatch, tmp_path, capsys):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(NETLIST)
+
+    def stage_of(folder, path):
+        dead = folder.name == "short"
+        return SyntheticStage(ratio=0.992 if dead else 1.008, step=0.0 if dead else 0.33)
+
+    monkeypatch.setattr(trim_bench, "Conversions", stage_of)
+    trim_bench.trim_parts(tmp_path, netlist, SLOW_COLD, "slow_cold")
+    figures = printed(capsys.readouterr().out)
+    assert figures["long_verify_passed"] == 1 and figures["short_verify_passed"] == 0
+    assert figures["verify_passed"] == 0
