@@ -21,6 +21,6 @@ were cut.
 
 The planted fault takes group 4 (XTA4N, sixteen units), a slip of the same kind.
 The span at code 63 then reads -0.912% at tt, 0.058% inside the row. The rows
-themselves are unchanged. Note that a dead group shows mainly in the spans and
-in the verify step, since the procedure reads its law at codes 0, 32 and 63 and
-a part that needs a code near 32 can still trim to within 0.1%.
+themselves are unchanged. The faulted stage was run only through the trim_span
+bench, so how the gain_error row and the verify step see a dead group was not
+measured.
