@@ -132,6 +132,9 @@ about 100 ps (the benches use a kit sg13g2_inv_4).
 | P2E (next stage) | 48 to 97 ns | The next stage holds the residue when its own bottom-plate switch opens |
 
 The 2 ns gaps between P1 and P2 carry the comparator decision and the DAC decode.
+In P2, Cs goes to VREFP when (DH, DL) = (1, 1), to VREFN when it is (0, 0), and to
+VCM when it is (0, 1) or the bubble (1, 0), so the stage amplifies with the same D
+that avemdac_ctrl puts into its code.
 P1 and P2 must never overlap. The next stage takes the residue when its P2E falls,
 1 ns before P2 falls, so the amplify window is 49 ns.
 
