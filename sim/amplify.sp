@@ -66,7 +66,7 @@ xcapnet vdd 0 inp inn xp xn loadp loadn vrefp vrefn vcm vcmx
 + bit0 bit1 bit2 bit3 bit4 bit5 bitb0 bitb1 bitb2 bitb3 bitb4 bitb5
 + bitb0 bitb1 bitb2 bitb3 bitb4 bitb5 bit0 bit1 bit2 bit3 bit4 bit5
 + avemdac_capnet
-xamp vdd_amp 0 xp xn outp outn vcm vbp vbpc vbn vbnc 0 high high 0
+xamp vdd_amp 0 xgatep xgaten outp outn vcm vbp vbpc vbn vbnc 0 high high 0
 + bnoutp bnoutn ngatep ngaten bpoutp bpoutn pgatep pgaten
 + cmout cmgate bncmout bncmgate bpcmout bpcmgate
 + avemdac_amp
@@ -88,6 +88,12 @@ Vpgaten pgaten bpoutn 0
 Vcmgate cmgate cmout 0
 Vbncm bncmgate bncmout 0
 Vbpcm bpcmgate bpcmout 0
+
+* amplifier-input joins
+* The summing nodes meet the input pair here, so that the stability bench can read the
+* amplify loop by voltage injection at the input pair's gates.
+Vxgatep xgatep xp 0
+Vxgaten xgaten xn 0
 
 * next-stage sampling load with its gate and bottom plate on
 Vnext_src next_src 0 0.3

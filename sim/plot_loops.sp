@@ -72,6 +72,16 @@ else
     let phase_deg = cph(gain) * 180 / pi
     wrdata plot_loop_{$loop}.txt magnitude_db phase_deg
   end
+
+  * amplify loop by voltage injection at the input pins, as stb.sp reads it at 1 kHz
+  alter vxgatep acmag = 1
+  alter vxgaten acmag = 1
+  alter vxgaten acphase = 180
+  ac dec 40 1 100g
+  let returned = -(v(xp) - v(xn)) / (v(xgatep) - v(xgaten))
+  let magnitude_db = db(returned)
+  let phase_deg = cph(returned) * 180 / pi
+  wrdata plot_loop_amplify_input.txt magnitude_db phase_deg
 end
 .endc
 

@@ -273,6 +273,10 @@ def loop_margin(frequency, magnitude_db, phase_deg):
     return crossover, 180 - abs(wrapped)
 
 
+def unwrap(phase_deg):
+    return phase_deg - 360 * numpy.round(phase_deg[0] / 360)
+
+
 def loop_gain():
     folder = run_folder("plot_loops")
     fig, (top, bottom) = figure(2)
@@ -284,9 +288,26 @@ def loop_gain():
         if crossover:
             label += f": {crossover / 1e6:.0f} MHz, {margin:.1f} deg"
         shown = frequency >= 1e3
+        if loop == "amplify":
+            # The joins at the outputs leave the core's own OUTN to XN coupling closed,
+            # which takes about 17 dB off their reading below 100 kHz. Below 1 MHz the curve
+            # is therefore the injection at the input pins, whose pins' own current lifts it
+            # by about 0.5 dB, and the joins' reading is dotted.
+            inside, (returned, returned_phase) = columns(folder / "plot_loop_amplify_input.txt", 2)
+            if len(inside) != len(frequency) or numpy.max(numpy.abs(inside / frequency - 1)) > 1e-6:
+                raise PlotError("plot_loops: the two amplify readings lie on different grids")
+            below = shown & (frequency <= 1e6)
+            top.semilogx(frequency[below], returned[below], color=color, linewidth=1)
+            bottom.semilogx(frequency[below], unwrap(returned_phase[below]), color=color,
+                            linewidth=1)
+            top.semilogx(frequency[below], magnitude[below], color=color, linewidth=1,
+                         linestyle=":", label="amplify, at the output joins")
+            bottom.semilogx(frequency[below], unwrap(phase[below]), color=color, linewidth=1,
+                            linestyle=":")
+            shown = frequency >= 1e6
+            label += ", below 1 MHz at the input pins"
         top.semilogx(frequency[shown], magnitude[shown], color=color, linewidth=1, label=label)
-        bottom.semilogx(frequency[shown], phase[shown] - 360 * numpy.round(phase[shown][0] / 360),
-                        color=color, linewidth=1)
+        bottom.semilogx(frequency[shown], unwrap(phase[shown]), color=color, linewidth=1)
     top.axhline(0, color="k", linewidth=0.6)
     top.set_ylabel("loop gain (dB)")
     top.set_ylim(-60, 120)

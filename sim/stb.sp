@@ -44,6 +44,15 @@ set drive_n = ( outn bnoutn bpoutn cmout bncmout bpcmout )
 set gate_p = ( loadp ngatep pgatep cmgate bncmgate bpcmgate )
 set gate_n = ( loadn ngaten pgaten cmgate bncmgate bpcmgate )
 
+* joins at the driver's own input, where a loop has one the bench can reach
+set inputs = ( 2 0 0 0 0 0 )
+set input_p = ( vxgatep none none none none none )
+set input_n = ( vxgaten none none none none none )
+set return_p = ( xp none none none none none )
+set return_n = ( xn none none none none none )
+set pin_p = ( xgatep none none none none none )
+set pin_n = ( xgaten none none none none none )
+
 if op_bad > 0
   echo "operating point rejected: output common mode $&output_cm V, witness $&witness V"
 else
@@ -58,6 +67,39 @@ else
     set xn = $drive_n[$index]
     set yp = $gate_p[$index]
     set yn = $gate_n[$index]
+    set input = $inputs[$index]
+    set wp = $input_p[$index]
+    set wn = $input_n[$index]
+    set rp = $return_p[$index]
+    set rn = $return_n[$index]
+    set gp = $pin_p[$index]
+    set gn = $pin_n[$index]
+
+    * voltage injection at the driver's own input
+    * The joins leave closed any path from the driver's output back to its own input
+    * that bypasses them (the drawn core couples OUTN to XN), and that path's own return
+    * difference comes off their low-frequency reading. At the input pins every return
+    * path lands on the driving side. The pins' own current lifts this reading by about
+    * their capacitance over the summing node's, so the margin still comes from the joins.
+    if $input > 0
+      alter $wp acmag = 1
+      if $input eq 2
+        alter $wn acmag = 1
+        alter $wn acphase = 180
+      end
+      ac lin 1 1k 1k
+      if $input eq 2
+        let returned = -(v($rp) - v($rn)) / (v($gp) - v($gn))
+      else
+        let returned = -v($rp) / v($gp)
+      end
+      let returned_db = db(returned)
+      echo "loop_gain_{$loop}_1k_db = $&returned_db"
+      alter $wp acmag = 0
+      if $input eq 2
+        alter $wn acmag = 0
+      end
+    end
 
     * voltage injection: the join source lifts the gate side against the driving side
     alter $vp acmag = 1
@@ -103,6 +145,9 @@ else
     let phase_deg = cph(gain) * 180 / pi
     let low_db = db(magnitude[0])
     echo "loop_gain_{$loop}_db = $&low_db"
+    meas ac join_1k find magnitude at = 1k
+    let join_1k_db = db(join_1k)
+    echo "loop_gain_{$loop}_join_1k_db = $&join_1k_db"
     let last = length(magnitude) - 1
 
     * The last fall through unity is the crossover. The amplify common-mode loop
@@ -122,6 +167,26 @@ else
       echo "loop $loop never crosses unity gain between 1 Hz and 100 GHz"
     end
   end
+
+  * open-loop gain at 1 Hz as the amp_ac bench reads it, times the feedback factor
+  alter voutp acmag = 0.5
+  alter voutn acmag = 0.5
+  alter voutn acphase = 180
+  ac lin 1 1 1
+  let open_loop_db = db(-(v(outp) - v(outn)) / (v(xp) - v(xn)))
+  set open_loop = $&open_loop_db
+  alter voutp acmag = 0
+  alter voutn acmag = 0
+  alter vxgatep acmag = 1
+  alter vxgaten acmag = 1
+  alter vxgaten acphase = 180
+  ac lin 1 1k 1k
+  let feedback = mag((v(xp) - v(xn)) / (v(loadp) - v(loadn)))
+  let open_loop_db = $open_loop
+  let expected_db = open_loop_db + db(feedback)
+  echo "open_loop_gain_db = $&open_loop_db"
+  echo "feedback_factor_amplify = $&feedback"
+  echo "loop_gain_amplify_from_dc_gain_db = $&expected_db"
 end
 .endc
 

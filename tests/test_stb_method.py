@@ -7,12 +7,13 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 CASE = ROOT / "tests" / "cases" / "stb_known.sp"
+BYPASS = ROOT / "tests" / "cases" / "stb_bypass.sp"
 BENCH = ROOT / "sim" / "stb.sp"
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
 
 
 def method_block(text):
-    start = text.index("    * voltage injection")
+    start = text.index("    * voltage injection at the driver's own input")
     marker = 'never crosses unity gain between 1 Hz and 100 GHz"\n    end\n'
     return text[start:text.index(marker, start) + len(marker)]
 
@@ -31,8 +32,14 @@ def case():
     return run_case(CASE)
 
 
-def test_case_runs_the_bench_method():
-    assert method_block(CASE.read_text()) == method_block(BENCH.read_text())
+@pytest.fixture(scope="module")
+def bypass():
+    return run_case(BYPASS)
+
+
+@pytest.mark.parametrize("path", [CASE, BYPASS], ids=["known", "bypass"])
+def test_case_runs_the_bench_method(path):
+    assert method_block(path.read_text()) == method_block(BENCH.read_text())
 
 
 @pytest.mark.parametrize("loop", ["differential", "single"])
@@ -69,3 +76,29 @@ def test_swapped_join_is_caught(tmp_path):
     swapped.write_text(text)
     _, figures = run_case(swapped)
     assert "pm_single_deg" not in figures and "pm_differential_deg" not in figures
+
+
+def test_bypassed_loop_reads_its_gain_at_the_input(bypass):
+    _, figures = bypass
+    assert figures["loop_gain_bypass_1k_db"] == pytest.approx(
+        figures["expected_loop_gain_bypass_1k_db"], abs=0.05)
+
+
+def test_bypassed_loop_reads_low_at_the_join(bypass):
+    # the 1 fF around the driver takes its own return difference, about 57 dB, off
+    # the reading at the outputs
+    _, figures = bypass
+    assert figures["expected_loop_gain_bypass_1k_db"] - figures["loop_gain_bypass_join_1k_db"] > 50
+
+
+def test_bypassed_loop_keeps_its_margin_at_the_join(bypass):
+    _, figures = bypass
+    assert figures["pm_bypass_deg"] == pytest.approx(figures["expected_pm_bypass_deg"], abs=0.2)
+    assert figures["ugf_bypass_mhz"] == pytest.approx(figures["expected_ugf_bypass_mhz"], rel=0.005)
+
+
+def test_known_loops_read_alike_at_1k(case):
+    _, figures = case
+    for loop in ("differential", "single"):
+        assert figures[f"loop_gain_{loop}_join_1k_db"] == pytest.approx(
+            figures[f"expected_loop_gain_{loop}_db"], abs=0.01)

@@ -58,6 +58,13 @@ set drive_p = ( drivep drive weak_drive )
 set drive_n = ( driven drive weak_drive )
 set gate_p = ( gatep gate weak_gate )
 set gate_n = ( gaten gate weak_gate )
+set inputs = ( 0 0 0 )
+set input_p = ( none none none )
+set input_n = ( none none none )
+set return_p = ( none none none )
+set return_n = ( none none none )
+set pin_p = ( none none none )
+set pin_n = ( none none none )
 
 * method, as in the stability bench
   foreach index 1 2 3
@@ -71,6 +78,39 @@ set gate_n = ( gaten gate weak_gate )
     set xn = $drive_n[$index]
     set yp = $gate_p[$index]
     set yn = $gate_n[$index]
+    set input = $inputs[$index]
+    set wp = $input_p[$index]
+    set wn = $input_n[$index]
+    set rp = $return_p[$index]
+    set rn = $return_n[$index]
+    set gp = $pin_p[$index]
+    set gn = $pin_n[$index]
+
+    * voltage injection at the driver's own input
+    * The joins leave closed any path from the driver's output back to its own input
+    * that bypasses them (the drawn core couples OUTN to XN), and that path's own return
+    * difference comes off their low-frequency reading. At the input pins every return
+    * path lands on the driving side. The pins' own current lifts this reading by about
+    * their capacitance over the summing node's, so the margin still comes from the joins.
+    if $input > 0
+      alter $wp acmag = 1
+      if $input eq 2
+        alter $wn acmag = 1
+        alter $wn acphase = 180
+      end
+      ac lin 1 1k 1k
+      if $input eq 2
+        let returned = -(v($rp) - v($rn)) / (v($gp) - v($gn))
+      else
+        let returned = -v($rp) / v($gp)
+      end
+      let returned_db = db(returned)
+      echo "loop_gain_{$loop}_1k_db = $&returned_db"
+      alter $wp acmag = 0
+      if $input eq 2
+        alter $wn acmag = 0
+      end
+    end
 
     * voltage injection: the join source lifts the gate side against the driving side
     alter $vp acmag = 1
@@ -116,6 +156,9 @@ set gate_n = ( gaten gate weak_gate )
     let phase_deg = cph(gain) * 180 / pi
     let low_db = db(magnitude[0])
     echo "loop_gain_{$loop}_db = $&low_db"
+    meas ac join_1k find magnitude at = 1k
+    let join_1k_db = db(join_1k)
+    echo "loop_gain_{$loop}_join_1k_db = $&join_1k_db"
     let last = length(magnitude) - 1
 
     * The last fall through unity is the crossover. The amplify common-mode loop
