@@ -42,43 +42,65 @@ echo "op_amp_supply_current_ua = $&amp_supply_ua"
 * figures count only at a true DC solution with the output common mode within 10 mV of VCM
 let op_bad = (abs(output_cm_error_mv) gt 10) + (witness lt 0.99)
 
-* Every integral starts at 1 kHz, because below a few hundred Hz the DC paths of the
-* amplify configuration, not the stage, set the response.
+* 1 kHz is the first bin of a 10,000-conversion record, longer than the SNDR test's 4096
+set bounds = ( 1k 100 )
+set tags = ( noise noise_from_100hz )
 if op_bad > 0
   echo "operating point rejected: output common mode $&output_cm V, witness $&witness V"
 else
-  noise v(sampled) vsinp_src dec 40 1k 100g
-  let sampling_uv = onoise_total * 1e6
-  set sampling = $&sampling_uv
+  foreach index 1 2
+    set bound = $bounds[$index]
+    set tag = $tags[$index]
+    noise v(sampled) vsinp_src dec 40 $bound 100g
+    let sampling_uv = onoise_total * 1e6
+    set sampling = $&sampling_uv
 
-  * amplify phase at the outputs
-  noise v(outp, outn) vsinp_src dec 40 1k 100g
-  let unfiltered_uv = onoise_total / 2 * 1e6
-  set unfiltered = $&unfiltered_uv
+    * amplify phase at the outputs
+    noise v(outp, outn) vsinp_src dec 40 $bound 100g
+    let unfiltered_uv = onoise_total / 2 * 1e6
+    set unfiltered = $&unfiltered_uv
+    setplot previous
+    set spectrum_plot = $curplot
+
+    * The next stage samples the residue through its transmission gate, which passes
+    * nothing of the switch and plate-resistor noise that reaches the outputs at tens
+    * of GHz, so the output spectrum is weighted by the transfer onto its capacitors.
+    alter voutp acmag = 0.5
+    alter voutn acmag = 0.5
+    alter voutn acphase = 180
+    ac dec 40 $bound 100g
+    alter voutp acmag = 0
+    alter voutn acmag = 0
+    let held = (v(xload_cp.1) - v(lbp) - v(xload_cn.1) + v(lbn)) / (v(loadp) - v(loadn))
+    let density = ({$spectrum_plot}.onoise_spectrum * mag(held)) ^ 2
+    let points = length(density)
+    let f = real(frequency)
+    let width = f[1, points - 1] - f[0, points - 2]
+    let power = mean(width * (density[1, points - 1] + density[0, points - 2]) / 2) * (points - 1)
+    let amplify_uv = sqrt(power) / 2 * 1e6
+    let sampling_uv = $sampling
+    let unfiltered_uv = $unfiltered
+    let input_uv = sqrt(sampling_uv ^ 2 + amplify_uv ^ 2)
+    echo "sampling_{$tag}_uv = $&sampling_uv"
+    echo "amplify_{$tag}_uv = $&amplify_uv"
+    echo "amplify_unfiltered_{$tag}_uv = $&unfiltered_uv"
+    echo "input_{$tag}_uv = $&input_uv"
+  end
+
+  * DC paths out of the band: the density at 100 Hz with their inductors 100 times larger
+  * Below 1 kHz most of the density is the input pair's gate-current noise, integrated on
+  * the summing nodes. The stage resets those nodes in every P1, so .noise over-reads it.
+  noise v(outp, outn) vsinp_src dec 10 100 1k
   setplot previous
-  set spectrum_plot = $curplot
-
-  * The next stage samples the residue through its transmission gate, which passes
-  * nothing of the switch and plate-resistor noise that reaches the outputs at tens
-  * of GHz, so the output spectrum is weighted by the transfer onto its capacitors.
-  alter voutp acmag = 0.5
-  alter voutn acmag = 0.5
-  alter voutn acphase = 180
-  ac dec 40 1k 100g
-  let held = (v(xload_cp.1) - v(lbp) - v(xload_cn.1) + v(lbn)) / (v(loadp) - v(loadn))
-  let density = ({$spectrum_plot}.onoise_spectrum * mag(held)) ^ 2
-  let points = length(density)
-  let f = real(frequency)
-  let width = f[1, points - 1] - f[0, points - 2]
-  let power = mean(width * (density[1, points - 1] + density[0, points - 2]) / 2) * (points - 1)
-  let amplify_uv = sqrt(power) / 2 * 1e6
-  let sampling_uv = $sampling
-  let unfiltered_uv = $unfiltered
-  let input_uv = sqrt(sampling_uv ^ 2 + amplify_uv ^ 2)
-  echo "sampling_noise_uv = $&sampling_uv"
-  echo "amplify_noise_uv = $&amplify_uv"
-  echo "amplify_unfiltered_noise_uv = $&unfiltered_uv"
-  echo "input_noise_uv = $&input_uv"
+  let density = onoise_spectrum[0]
+  set as_drawn = $&density
+  alter lcfp = 100g
+  alter lcfn = 100g
+  alter lcmref = 100meg
+  noise v(outp, outn) vsinp_src dec 10 100 1k
+  setplot previous
+  let change_pct = abs(onoise_spectrum[0] / $as_drawn - 1) * 100
+  echo "dc_path_change_100hz_pct = $&change_pct"
 end
 .endc
 
