@@ -5,7 +5,8 @@ The plan was reviewed before design work by reviewers who had no part in it.
 They worked concrete cases through it and reported nine faults (R1 to R9), each
 fixed in the plan. A second and third reading of the plan and the first benches
 found R10 to R19, and a fourth, which read the first cut as built and ran it in a
-fixture written apart from the project's, found R20 to R25. This table keeps each
+fixture written apart from the project's, found R20 to R25. A fifth read the
+drawn core, the model and the logic as built and found R26 to R30. This table keeps each
 case with its severity, the fix or the reason for none, and the run or test that
 covers it.
 
@@ -233,3 +234,54 @@ signoff/pending.
      - ``amp_ac`` prints the gain with the outputs held 0.2 V from VCM both
        ways (project row dc_gain_fullscale, at least 80 dB): 83.5 to 83.9 dB
        at the 105 C crossings.
+   * - R26
+     - stb read the amplify loop gain as 66.7 dB at 1 kHz at its output joins,
+       against 84.3 dB by voltage injection at the amplifier inputs at tt.
+     - medium
+     - The method was sound. The extracted core couples OUTN to XN through
+       0.46 fF inside the cell, a loop of about 17 dB that no join outside the
+       cell opens (design note "Loop gain read low below 100 kHz at the output
+       joins"). sim/amplify.sp joins each summing node to its input pin
+       through a zero-volt source, and stb reads the loop gain at 1 kHz there.
+       The margins still come from the output joins.
+     - ``stb`` prints loop_gain_amplify_1k_db (84.25 dB at tt, 87.54 dB at
+       slow_cold) beside loop_gain_amplify_join_1k_db and
+       loop_gain_amplify_from_dc_gain_db (86.58 dB at tt).
+       tests/cases/stb_bypass.sp, a high-gain loop with 1 fF from the driver's
+       output to its own input, reads within 0.05 dB of its closed form at the
+       input pins and 57 dB low at the output joins (tests/test_stb_method.py).
+   * - R28
+     - Every seed lay within -0.099% to -0.022% before trim, so gain_error
+       passed with no trim at all, and a stage whose gain ignored the code
+       printed spans of 0.000% and verify_passed = 0 with no row reading them.
+     - medium
+     - Project rows trim_verified (every seed and corner), trim_span_code_0 and
+       trim_span_code_63 (read at each corner by the trim_span bench), and
+       trim_long, trim_short with their untrimmed errors: bench-side copies of
+       the netlist with Cs drawn 0.8% long and short, trimmed at 27 C typical
+       and held at every corner. The design is unchanged.
+     - ``trim_span``, ``trim_parts`` and ``trim`` at every corner. Planted fault
+       trim_flip_gate_tied (group 4's flip gate NAND takes VSS), caught by
+       trim_span_code_63 (-0.912% at tt, design note "A dead trim group hides in
+       the span"). tests/test_trim_bench.py trims synthetic long, short and dead
+       parts.
+   * - R29
+     - avemdac_drive amplified the bubble (DH, DL) = (1, 0) with D = +1, while
+       avemdac_ctrl and the model read it as D = 0.
+     - low
+     - SP is P2 DH DL, SN is P2 and neither, and SZ is P2 and DH xor DL, so the
+       bubble selects VCM.
+     - ``drive`` applies the four pairs to avemdac_drive and avemdac_capnet
+       alone and counts selections and Cs plate levels that differ from the
+       logic's code (project row drive_selections, 0 at every corner). The old
+       decode gave 1 at tt.
+   * - R30
+     - The noise integral read 185.3 uV from 1 kHz and 196 uV from 100 Hz.
+     - low
+     - The DC-path elements are noiseless and 100 times larger inductors move
+       the 100 Hz density by 0.49%. The excess below 1 kHz is the input pair's
+       gate-current noise integrated on the summing nodes, which the stage
+       resets in every P1 (design note "Noise below 1 kHz"). The bound stays at
+       1 kHz, the first bin of a record of 10,000 conversions.
+     - ``noise`` prints input_noise_uv (185.3 uV at tt and 105 C),
+       input_noise_from_100hz_uv (196.0 uV) and dc_path_change_100hz_pct.
