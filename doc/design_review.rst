@@ -281,7 +281,7 @@ signoff/pending.
      - The DC-path elements are noiseless and 100 times larger inductors move
        the 100 Hz density by 0.49%. The excess below 1 kHz is the input pair's
        gate-current noise integrated on the summing nodes, which the stage
-       resets in every P1 (design note "Noise below 1 kHz"). The bound stays at
+       resets in every P1 (design note "Noise below 1 kHz in the static amplify deck"). The bound stays at
        1 kHz, the first bin of a record of 10,000 conversions.
      - ``noise`` prints input_noise_uv (185.3 uV at tt and 105 C),
        input_noise_from_100hz_uv (196.0 uV) and dc_path_change_100hz_pct.
