@@ -383,17 +383,106 @@ def cap_cell(size):
     return result
 
 
+# P and N halves of each differential net, routed as mirror images about x = 0;
+# every other net is its own mirror image
+PAIRS = [
+    ("OUTP", "OUTN"), ("FOLDP", "FOLDN"), ("TOPP", "TOPN"), ("XP", "XN"),
+    ("NGATEP", "NGATEN"), ("PGATEP", "PGATEN"), ("BNOUTP", "BNOUTN"), ("BPOUTP", "BPOUTN"),
+    ("bn.FOLDP", "bn.FOLDN"), ("bn.TOPP", "bn.TOPN"), ("bp.FOLDP", "bp.FOLDN"),
+    ("bp.BOTP", "bp.BOTN"), ("cm.RTOPP", "cm.RTOPN"), ("cm.RBOTP", "cm.RBOTN"),
+    ("bn.CMTAILA", "bn.CMTAILB"), ("bp.CMTAILA", "bp.CMTAILB"),
+    ("BNCMOUT", "bn.CMDUMMY"), ("BPCMOUT", "bp.CMDUMMY"),
+]
+MIRROR = {}
+for left_net, right_net in PAIRS:
+    MIRROR[left_net], MIRROR[right_net] = right_net, left_net
+LEFT = {left_net for left_net, _ in PAIRS}
+SUPPLIES = {"VDD", "VSS"}
+
+# closest approach of a half track to the axis
+AXIS = 0.4
+
+
+def mirrored(net):
+    return MIRROR.get(net, net)
+
+
+def kind_of(net):
+    if net in SUPPLIES:
+        return "supply"
+    return "signal" if net in MIRROR else "bias"
+
+
 # terminals waiting for tracks: (net, x, y, layer of the stub)
 class Channel:
     def __init__(self):
         self.stubs = []
         self.nets = []
         self.y = {}
+        self.tracks = []
+        self.halves = set()
 
     def add(self, net, x, y, metal=METAL2):
         self.stubs.append((net, x, y, metal))
         if net not in self.nets:
             self.nets.append(net)
+
+    def xs(self, net):
+        return [x for n, x, _, _ in self.stubs if n == net]
+
+
+def stack(channel, base, facing_down):
+    """Gives every net of the channel a track from base upwards and returns the height used.
+
+    A pair whose P stubs all lie left of the axis and N stubs right of it shares one
+    track, one half each. A pair with stubs on both sides gets two whole-width tracks,
+    stacked with the other such pairs as P1 P2, shield, N2 N1 between two more shields,
+    so that P and N see the same neighbours and never each other. Bias tracks are kept
+    apart from the signal tracks by a supply track.
+    """
+    bias, supply, halves, crossing = [], [], [], []
+    seen = set()
+    for net in channel.nets:
+        if net in seen:
+            continue
+        partner = mirrored(net)
+        seen |= {net, partner}
+        if partner == net:
+            (supply if net in SUPPLIES else bias).append(net)
+            continue
+        left_net, right_net = (net, partner) if net in LEFT else (partner, net)
+        present = [n for n in (left_net, right_net) if n in channel.nets]
+        if (all(x < -AXIS for x in channel.xs(left_net))
+                and all(x > AXIS for x in channel.xs(right_net))):
+            channel.halves |= set(present)
+            halves.append(present)
+        else:
+            crossing.append(present)
+
+    shield = supply[0] if len(supply) == 1 else "VSS"
+    order = [[net] for net in bias]
+    if supply:
+        order += [[net] for net in supply]
+    elif bias and (halves or crossing):
+        order.append([None])
+    order += halves
+    if crossing:
+        if not order or order[-1][0] not in SUPPLIES | {None}:
+            order.append([None])
+        order += [[pair[0]] for pair in crossing] + [[None]]
+        order += [[pair[-1]] for pair in reversed(crossing) if len(pair) == 2] + [[None]]
+    if facing_down:
+        order.reverse()
+
+    for index, nets in enumerate(order):
+        track_y = base + index * TRACK
+        for net in nets:
+            if net is None:
+                channel.tracks.append((shield, track_y, True))
+            else:
+                channel.tracks.append((net, track_y, False))
+                channel.y[net] = track_y
+    return len(order) * TRACK
 
 
 def place(cell, spec, x, y, mirror):
@@ -498,9 +587,7 @@ for number, (block, segments) in enumerate(ROWS):
     channel = Channel()
     for net, x, stub_y in previous_up:
         channel.add(net, x, stub_y)
-    for index, net in enumerate(channel.nets):
-        channel.y[net] = y + 0.9 + index * TRACK
-    y += 0.9 + len(channel.nets) * TRACK
+    y += 0.9 + stack(channel, y + 0.9, False)
     boundary = number > 0 and ordered[number - 1] != block
     if (number == 0 and block in GUARDED) or (boundary and (block in GUARDED or ordered[number - 1] in GUARDED)):
         bands[number] = y + 0.8
@@ -511,9 +598,7 @@ for number, (block, segments) in enumerate(ROWS):
         down_channel.nets.append("VSS")
     for net, x, stub_y in down:
         down_channel.add(net, x, stub_y)
-    for index, net in enumerate(down_channel.nets):
-        down_channel.y[net] = y + 0.3 + index * TRACK
-    y += 0.3 + len(down_channel.nets) * TRACK + 1.55
+    y += 0.3 + stack(down_channel, y + 0.3, True) + 1.55
     top.insert(db.DCellInstArray(row.cell_index(), db.DCplxTrans(0, y)))
     down_channel.stubs = [(net, x, stub_y + y, metal) for net, x, stub_y, metal in down_channel.stubs]
     channels += [channel, down_channel]
@@ -532,32 +617,30 @@ keepout = [(min(k[0] for k in boxes), min(k[1] for k in boxes),
 channel = Channel()
 for net, x, stub_y in previous_up:
     channel.add(net, x, stub_y)
-for index, net in enumerate(channel.nets):
-    channel.y[net] = y + 0.9 + index * TRACK
-y += 0.9 + len(channel.nets) * TRACK + 0.5
+y += 0.9 + stack(channel, y + 0.9, False) + 0.5
 channels.append(channel)
 
 cap_specs = [(name, cap_cell(CAPS[name])) for name in CAP_ROW]
 total = sum(spec["right"] - spec["left"] for _, spec in cap_specs) + 1.7 * (len(cap_specs) - 1)
 cap_channel = Channel()
-for name in CAP_ROW:
-    for net in CAP_TERMINALS[name]:
-        if net not in cap_channel.nets:
-            cap_channel.nets.append(net)
-for index, net in enumerate(cap_channel.nets):
-    cap_channel.y[net] = y + 0.3 + index * TRACK
-y += 0.3 + len(cap_channel.nets) * TRACK + 1.5
 x = snap(-total / 2)
+placements = []
 for name, spec in cap_specs:
     width = spec["right"] - spec["left"]
     mirror = x + width / 2 > 0.001
-    origin = x + spec["right"] if mirror else x - spec["left"]
-    trans = place(top, spec, snap(origin), y, mirror)
+    origin = snap(x + spec["right"] if mirror else x - spec["left"])
+    placements.append((name, spec, origin, mirror))
+    trans = db.DCplxTrans(1, 180 if mirror else 0, mirror, origin, 0)
     for net, key in zip(CAP_TERMINALS[name], ("toppin", "bottompin")):
         point = trans * db.DPoint(*spec[key])
-        cap_channel.stubs.append((net, point.x, point.y, METAL4))
-        keepout_stubs.append((point.x, cap_channel.y[net], point.y))
+        cap_channel.add(net, point.x, point.y, METAL4)
     x += width + 1.7
+y += 0.3 + stack(cap_channel, y + 0.3, True) + 1.5
+cap_channel.stubs = [(net, stub_x, stub_y + y, metal) for net, stub_x, stub_y, metal in cap_channel.stubs]
+for net, stub_x, stub_y, _ in cap_channel.stubs:
+    keepout_stubs.append((stub_x, cap_channel.y[net], stub_y))
+for name, spec, origin, mirror in placements:
+    place(top, spec, origin, y, mirror)
 channels.append(cap_channel)
 extent = [min(extent[0], -total / 2 - 1), max(extent[1], total / 2 + 1)]
 
@@ -601,56 +684,128 @@ for block in GUARDED:
     first_down[block].stubs.append(("VSS", stub_x, bands[first], METAL2))
 
 # tracks, stubs and vias
-# Each net that spans channels gets a Metal4 spine near the middle of its stubs.
-# Rows hold nothing above Metal2, so a spine may cross them, but none crosses
-# the input pair or another spine.
+# Each net that spans channels gets a Metal4 spine, placed as a mirror pair: the P net
+# at -x and its N net at +x, and a net of its own mirror image either on the axis or
+# on both sides. Rows hold nothing above Metal2, so a spine may cross them, but none
+# crosses the input pairs or another spine, and a signal spine keeps one free pitch
+# from every other spine.
 reach = {}
 for channel in channels:
-    for net in channel.nets:
-        xs = [x for n, x, _, _ in channel.stubs if n == net]
-        low, high, points = reach.get(net, (channel.y[net], channel.y[net], []))
-        reach[net] = (min(low, channel.y[net]), max(high, channel.y[net]), points + xs)
+    for net, track_y, _ in channel.tracks:
+        low, high, points = reach.get(net, (track_y, track_y, []))
+        reach[net] = (min(low, track_y), max(high, track_y), points + channel.xs(net))
 
-taken = [(x, low - 1.0, high + 1.0) for x, low, high in keepout_stubs]
+mirrored_keepout = keepout + [(-x1, y0, -x0, y1) for x0, y0, x1, y1 in keepout]
+taken = [(side * x, low - 1.0, high + 1.0, "supply")
+         for x, low, high in keepout_stubs for side in (1, -1)]
+
+
+def spine_free(x, low, high, kind):
+    for other, lower, upper, other_kind in taken:
+        if low < upper + 0.5 and high > lower - 0.5:
+            apart = 2 * SPINE if "signal" in (kind, other_kind) else SPINE
+            if abs(x - other) < apart - 0.001:
+                return False
+    return not any(x0 < x < x1 and low < y1 and high > y0 for x0, y0, x1, y1 in mirrored_keepout)
+
+
+def extension(net, x):
+    """Track length that a spine at x adds to the net's tracks."""
+    added = 0
+    for channel in channels:
+        if net not in channel.y:
+            continue
+        if net in channel.halves:
+            xs = channel.xs(net) + [-value for value in channel.xs(mirrored(net))]
+            added += max(0, min(xs) - x, x - max(xs))
+        else:
+            reach_x = max([abs(value) for value in channel.xs(net) + channel.xs(mirrored(net))] + [0])
+            added += 2 * max(0, abs(x) - reach_x)
+    return added
+
+
 spines = {}
-for net in sorted(reach, key=lambda name: reach[name][0] - reach[name][1]):
-    low, high, points = reach[net]
-    if low == high:
+groups = []
+for net in reach:
+    partner = mirrored(net)
+    if partner != net and partner in reach and net not in LEFT:
         continue
-    wanted = snap(sum(points) / len(points))
-    for step in range(400):
-        x = wanted + (step + 1) // 2 * SPINE * (1 if step % 2 else -1)
-        blocked = any(abs(x - other) < SPINE and low < upper + 0.5 and high > lower - 0.5
-                      for other, lower, upper in taken)
-        blocked = blocked or any(x0 < x < x1 and low < y1 and high > y0 for x0, y0, x1, y1 in keepout)
-        if not blocked:
+    nets = [n for n in (net, partner) if n in reach] if partner != net else [net]
+    low = min(reach[n][0] for n in nets)
+    high = max(reach[n][1] for n in nets)
+    if any(reach[n][0] < reach[n][1] for n in nets):
+        groups.append((nets, low, high))
+
+# signal spines first, longest first, so that they sit next to their stubs
+for nets, low, high in sorted(groups, key=lambda group: (kind_of(group[0][0]) != "signal",
+                                                         group[1] - group[2])):
+    net = nets[0]
+    kind = kind_of(net)
+    options = []
+    if net not in MIRROR:
+        options.append((extension(net, 0), [0.0]))
+    for step in range(1, 400):
+        x = -step * SPINE / 2
+        cost = sum(extension(n, x if n in LEFT or n not in MIRROR else -x) for n in nets)
+        if net not in MIRROR:
+            cost += high - low
+        options.append((cost + 0.001 * step, [x, -x]))
+    for _, xs in sorted(options, key=lambda option: option[0]):
+        if all(spine_free(x, low, high, kind) for x in xs):
             break
-    spines[net] = x
-    taken.append((x, low, high))
+    if net in MIRROR:
+        spine_x = xs[0]
+        for n in nets:
+            spines[n] = [spine_x if n in LEFT else -spine_x]
+    else:
+        spines[net] = xs
+    for x in xs:
+        taken.append((x, low, high, kind))
 left_x = extent[0] - 1.5
 
-spans = {}
-for channel in channels:
-    for net in channel.nets:
-        track_y = channel.y[net]
-        xs = [x for n, x, _, _ in channel.stubs if n == net]
-        if net in spines:
-            xs.append(spines[net])
+
+def track_span(channel, net):
+    """Left and right end of the net's track in the channel."""
+    partner = mirrored(net)
+    if net in channel.halves:
+        xs = channel.xs(net) + [-value for value in channel.xs(partner)] + spines.get(net, [])
         x0, x1 = min(xs) - 0.2, max(xs) + 0.2
         if x1 - x0 < 0.6:
-            x1 = x0 + 0.6
+            if x1 < 0:
+                x0 = x1 - 0.6
+            else:
+                x1 = x0 + 0.6
+        return x0, x1
+    xs = channel.xs(net) + channel.xs(partner) + spines.get(net, []) + spines.get(partner, [])
+    reach_x = max([abs(value) for value in xs] + [0.1]) + 0.2
+    return -reach_x, reach_x
+
+
+# a shield covers the signal tracks of its channel
+spans = {}
+for channel in channels:
+    width = max([abs(x) for net, _, shield in channel.tracks if not shield and net in MIRROR
+                 for x in track_span(channel, net)] + [0])
+    for net, track_y, shield in channel.tracks:
+        if shield:
+            reach_x = max([width] + [abs(x) + 0.2 for x in spines.get(net, [])])
+            x0, x1 = -reach_x, reach_x
+        else:
+            x0, x1 = track_span(channel, net)
         box(top, METAL3, x0, track_y - WIRE / 2, x1, track_y + WIRE / 2)
         spans.setdefault(net, []).append((x0, x1, track_y))
-        if net in spines:
-            square(top, VIA3, spines[net], track_y, 0.19)
+        for x in spines.get(net, []):
+            if x0 < x < x1:
+                square(top, VIA3, x, track_y, 0.19)
     for net, x, sy, metal in channel.stubs:
         track_y = channel.y[net]
         box(top, metal, x - WIRE / 2, min(sy, track_y) - WIRE / 2, x + WIRE / 2, max(sy, track_y) + WIRE / 2)
         square(top, VIA2 if metal == METAL2 else VIA3, x, track_y, 0.19)
 
-for net, x in spines.items():
+for net, xs in spines.items():
     ys = [span[2] for span in spans[net]]
-    box(top, METAL4, x - WIRE / 2, min(ys) - WIRE / 2, x + WIRE / 2, max(ys) + WIRE / 2)
+    for x in xs:
+        box(top, METAL4, x - WIRE / 2, min(ys) - WIRE / 2, x + WIRE / 2, max(ys) + WIRE / 2)
 
 
 # labels
@@ -661,11 +816,11 @@ def label(net, pin):
         x = left_x
         left_x -= SPINE
         box(top, METAL4, x - WIRE / 2, -1.0, x + WIRE / 2, 0)
-        spines[net] = x
+        spines[net] = [x]
         spans[net] = [(x, x, -1.0), (x, x, 0)]
     if net in spines:
         ys = [span[2] for span in spans[net]]
-        x, yy, metal = spines[net], (min(ys) + max(ys)) / 2, METAL4
+        x, yy, metal = spines[net][0], (min(ys) + max(ys)) / 2, METAL4
     else:
         x0, x1, yy = spans[net][0]
         x, metal = (x0 + x1) / 2, METAL3
