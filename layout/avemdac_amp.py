@@ -436,9 +436,10 @@ def stack(channel, base, facing_down):
 
     A pair whose P stubs all lie left of the axis and N stubs right of it shares one
     track, one half each. A pair with stubs on both sides gets two whole-width tracks,
-    stacked with the other such pairs as P1 P2, shield, N2 N1 between two more shields,
-    so that P and N see the same neighbours and never each other. Bias tracks are kept
-    apart from the signal tracks by a supply track.
+    stacked with the other such pairs as shield, gap, P1 P2, gap, N2 N1, gap, shield,
+    so that P and N see the same neighbours at the same distance. Shields next to the
+    signal tracks would have added about 30 fF to each folding node, hence the gaps.
+    Bias tracks are kept apart from the signal tracks by a supply track.
     """
     bias, supply, halves, crossing = [], [], [], []
     seen = set()
@@ -469,8 +470,8 @@ def stack(channel, base, facing_down):
     if crossing:
         if not order or order[-1][0] not in SUPPLIES | {None}:
             order.append([None])
-        order += [[pair[0]] for pair in crossing] + [[None]]
-        order += [[pair[-1]] for pair in reversed(crossing) if len(pair) == 2] + [[None]]
+        order += [[]] + [[pair[0]] for pair in crossing] + [[]]
+        order += [[pair[-1]] for pair in reversed(crossing) if len(pair) == 2] + [[], [None]]
     if facing_down:
         order.reverse()
 

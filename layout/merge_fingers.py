@@ -89,8 +89,11 @@ def merge(lines):
     if not devices:
         raise MergeError("no transistor found in the extracted netlist")
 
+    # Devices go out sorted by their nets, not in the order that Magic found them, which
+    # moves with every change of routing. The slow_cold operating point of the gain bench
+    # failed for one such order and was found for another.
     merged = []
-    for index, ((model, drain, gate, source, bulk, _), entry) in enumerate(devices.items()):
+    for index, ((model, drain, gate, source, bulk, _), entry) in enumerate(sorted(devices.items())):
         merged.append(
             f"XM{index} {drain} {gate} {source} {bulk} {model} "
             f"w={entry['w'] * 1e6:.6g}u l={entry['l']} ng={entry['count']} "
