@@ -250,6 +250,21 @@ signoff/pending.
        tests/cases/stb_bypass.sp, a high-gain loop with 1 fF from the driver's
        output to its own input, reads within 0.05 dB of its closed form at the
        input pins and 57 dB low at the output joins (tests/test_stb_method.py).
+   * - R27
+     - The extracted core carried 87.7 fF on OUTP against 59.2 fF on OUTN (and
+       the same on the folding and top nodes), OUTN alone coupled 10.8 fF to
+       VBN, and supply rejection fell from 60.8 dB on the schematic core to
+       57.6 dB, and to 55.3 dB at the worst seed.
+     - medium
+     - Each P net is routed on the left of the axis and its N net as the
+       mirror image, signal spines keep a free pitch from every other spine,
+       and bias tracks sit behind a supply track (design note "Unequal wiring on
+       the two halves of the drawn core"). OUTN to VBN is now 0.4 fF, as on
+       OUTP.
+     - tests/test_core_symmetry.py holds the eight P and N pairs of the
+       extracted core within 5% or 2 fF, in total and in their coupling to
+       every shared net (largest gap 1.4 fF). ``psrr`` and the README's
+       supply-rejection rows beside their schematic figures.
    * - R28
      - Every seed lay within -0.099% to -0.022% before trim, so gain_error
        passed with no trim at all, and a stage whose gain ignored the code
