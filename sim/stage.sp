@@ -2,6 +2,13 @@
 .include sim/fixture.sp
 .include design/avemdac.sp
 
+* blocks for a configuration that supplies only the capacitor network; the models
+* configuration drops these copies and supplies its own
+.include design/avemdac_amp.sp
+.include design/avemdac_comparator.sp
+.include design/avemdac_bias.sp
+.include design/avemdac_drive.sp
+
 vdd vdd 0 {vdd}
 
 * print and largest step, chosen against a 0.1 ns run
