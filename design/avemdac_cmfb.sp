@@ -18,26 +18,32 @@ XMresetp OUTP P1D VCM VSS sg13_lv_nmos w=2u l=0.5u $ holds VCM against a few uA 
 XMresetn OUTN P1D VCM VSS sg13_lv_nmos w=2u l=0.5u $ as XMresetp
 
 * refresh to VCM - VBN in P1
+* The switches on the bottom plates (RBOT) are weak on purpose. These plates carry the
+* charge that reaches CMOUT, and with 1 um switches the edges at the end of each phase
+* moved that charge and held the output common mode 20 to 44 mV below VCM. A few ns on
+* 50 fF is slow against the edges and still settles well within a phase.
 XMrefvcmp RTOPP P1D VCM VSS sg13_lv_nmos w=1u l=0.5u $ 50 fF in well under 1 ns at 0.55 V; L from the device sweep
 XMrefvcmn RTOPN P1D VCM VSS sg13_lv_nmos w=1u l=0.5u $ as XMrefvcmp
-XMrefvbnp RBOTP P1D VBN VSS sg13_lv_nmos w=1u l=0.5u $ as XMrefvcmp, VBN is lower still
-XMrefvbnn RBOTN P1D VBN VSS sg13_lv_nmos w=1u l=0.5u $ as XMrefvbnp
+XMrefvbnp RBOTP P1D VBN VSS sg13_lv_nmos w=0.15u l=3u $ longer than XMshcmp, so its injection cancels that of XMshcmp and of the P2D wiring over RBOT
+XMrefvbnn RBOTN P1D VBN VSS sg13_lv_nmos w=0.15u l=3u $ as XMrefvbnp
 
 * share with the sense capacitors in P2
 XMshoutnp RTOPP P2D OUTP VSS sg13_lv_nmos w=1u l=0.5u $ transmission gate, the output swings 0.35 to 0.75 V; L from the device sweep
 XMshoutpp RTOPP P2DB OUTP VDD sg13_lv_pmos w=5u l=0.5u $ five times the NMOS for the upper half of the swing
 XMshoutnn RTOPN P2D OUTN VSS sg13_lv_nmos w=1u l=0.5u $ as XMshoutnp
 XMshoutpn RTOPN P2DB OUTN VDD sg13_lv_pmos w=5u l=0.5u $ as XMshoutpp
-XMshcmp RBOTP P2D CMOUT VSS sg13_lv_nmos w=1u l=0.5u $ CMOUT sits near VBN, so a lone NMOS; L from the device sweep
-XMshcmn RBOTN P2D CMOUT VSS sg13_lv_nmos w=1u l=0.5u $ as XMshcmp
+XMshcmp RBOTP P2D CMOUT VSS sg13_lv_nmos w=0.15u l=1u $ CMOUT sits near VBN, so a lone NMOS; weak, see XMrefvbnp
+XMshcmn RBOTN P2D CMOUT VSS sg13_lv_nmos w=0.15u l=1u $ as XMshcmp
 
 * DC anchor
-* Four long devices in triode, gates on VDD, tie CMOUT to VBN through 1.4 to 2.8 Mohm
-* across corners. Without a real DC path on CMOUT the stage's operating point did not
-* converge at slow_cold; a device barely on (several hundred Mohm) was not enough.
-XManchor1 CMOUT VDD ANCHOR1 VSS sg13_lv_nmos w=0.15u l=10u $ longest of the device sweep, 0.35 Mohm each
-XManchor2 ANCHOR1 VDD ANCHOR2 VSS sg13_lv_nmos w=0.15u l=10u $ as XManchor1
-XManchor3 ANCHOR2 VDD ANCHOR3 VSS sg13_lv_nmos w=0.15u l=10u $ as XManchor1
-XManchor4 ANCHOR3 VDD VBN VSS sg13_lv_nmos w=0.15u l=10u $ as XManchor1
+* Four devices in triode, gates on VDD, tie CMOUT to VBN through a few hundred kohm.
+* Without a real DC path on CMOUT the stage's operating point did not converge at
+* slow_cold; a device barely on (several hundred Mohm) was not enough. The gates leak
+* into the channel with 1 V across the oxide, 13 nA at fast_hot for 10 um long devices,
+* and the half that enters CMOUT pulled the output common mode down by 7 mV.
+XManchor1 CMOUT VDD ANCHOR1 VSS sg13_lv_nmos w=0.15u l=2.5u $ a quarter of the gate area of 10 um devices, and of their leakage
+XManchor2 ANCHOR1 VDD ANCHOR2 VSS sg13_lv_nmos w=0.15u l=2.5u $ as XManchor1
+XManchor3 ANCHOR2 VDD ANCHOR3 VSS sg13_lv_nmos w=0.15u l=2.5u $ as XManchor1
+XManchor4 ANCHOR3 VDD VBN VSS sg13_lv_nmos w=0.15u l=2.5u $ as XManchor1
 
 .ends avemdac_cmfb
