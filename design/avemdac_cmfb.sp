@@ -20,7 +20,7 @@ XMresetn OUTN P1D VCM VSS sg13_lv_nmos w=2u l=0.5u $ as XMresetp
 * refresh to VCM - VBN in P1
 * The switches on the bottom plates (RBOT) are weak on purpose. These plates carry the
 * charge that reaches CMOUT, and with 1 um switches the edges at the end of each phase
-* moved that charge and held the output common mode 20 to 44 mV below VCM. A few ns on
+* moved that charge and held the output common mode 20 to 46 mV below VCM. A few ns on
 * 50 fF is slow against the edges and still settles well within a phase.
 XMrefvcmp RTOPP P1D VCM VSS sg13_lv_nmos w=1u l=0.5u $ 50 fF in well under 1 ns at 0.55 V; L from the device sweep
 XMrefvcmn RTOPN P1D VCM VSS sg13_lv_nmos w=1u l=0.5u $ as XMrefvcmp
