@@ -24,8 +24,8 @@ XMresetn OUTN P1D VCM VSS sg13_lv_nmos w=2u l=0.5u $ as XMresetp
 * 50 fF is slow against the edges and still settles well within a phase.
 XMrefvcmp RTOPP P1D VCM VSS sg13_lv_nmos w=1u l=0.5u $ 50 fF in well under 1 ns at 0.55 V; L from the device sweep
 XMrefvcmn RTOPN P1D VCM VSS sg13_lv_nmos w=1u l=0.5u $ as XMrefvcmp
-XMrefvbnp RBOTP P1D VBN VSS sg13_lv_nmos w=0.15u l=3u $ longer than XMshcmp, so its injection cancels that of XMshcmp and of the P2D wiring over RBOT
-XMrefvbnn RBOTN P1D VBN VSS sg13_lv_nmos w=0.15u l=3u $ as XMrefvbnp
+XMrefvbnp RBOTP P1D VBN VSS sg13_lv_nmos w=0.15u l=1.6u $ longer than XMshcmp, so its injection cancels that of XMshcmp and of the P2D wiring over RBOT
+XMrefvbnn RBOTN P1D VBN VSS sg13_lv_nmos w=0.15u l=1.6u $ as XMrefvbnp
 
 * share with the sense capacitors in P2
 XMshoutnp RTOPP P2D OUTP VSS sg13_lv_nmos w=1u l=0.5u $ transmission gate, the output swings 0.35 to 0.75 V; L from the device sweep

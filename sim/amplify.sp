@@ -131,6 +131,10 @@ Lcmref cmref cmout 1meg
 * Without it the amp_ac and stb decks found no operating point at slow_cold.
 .nodeset v(outp)=0.55 v(outn)=0.55 v(xp)=0.3 v(xn)=0.3 v(cmout)=0.3
 
+* At slow_cold the extracted core reaches its operating point only by source stepping,
+* and each analysis after the first failed there within the default 100 iterations.
+.option itl1=1000
+
 * operating-point witness
 * A transient operating point, ngspice's last resort, starts from zero and leaves this
 * node far below 1 V, so the decks reject it.

@@ -48,8 +48,8 @@ corner (checked with 36 conversions). The anchor devices are 2.5 um long instead
 10 um, with a quarter of the gate leakage and still a real DC path.
 
 Equal switches still left 12 to 16 mV on the extracted core, because the P2D wiring runs
-over RBOT (1.1 fF against 0.35 fF of P1D wiring). The refresh switch is therefore 3 um
-long and the share switch 1 um, so that their injections cancel that coupling.
+over RBOT (1.1 fF against 0.35 fF of P1D wiring). The refresh switch was therefore made
+3 um long and the share switch 1 um, so that their injections cancel that coupling.
 
 | Stage bench, extracted core | tt | slow_cold | fast_hot |
 |---|---|---|---|
@@ -58,6 +58,18 @@ long and the share switch 1 um, so that their injections cancel that coupling.
 | residue_error_mv before | 0.151 | 0.118 | 0.211 |
 | residue_error_mv after | 0.126 | 0.102 | 0.162 |
 
-The balance depends on the clock wiring next to RBOT. Any change of the routing around
-the refresh capacitors must be followed by the stage bench at the three corners, and
-slow_cold has the least margin.
+The balance depends on the clock wiring next to RBOT. When the core's halves were
+routed as mirror images, the same sizes read +14.8, +5.3 and +21.0 mV at tt, slow_cold
+and fast_hot. We stepped the refresh switch's length on the new extraction, with the
+share switch kept at 1 um.
+
+| Refresh switch length | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| 3.0 um | +14.8 | +5.3 | +21.0 |
+| 2.4 um | +10.2 | +2.8 | +13.4 |
+| 2.0 um | +7.1 | +1.2 | +8.4 |
+| 1.6 um | +4.1 | -2.3 | +3.4 |
+
+The refresh switch is now 1.6 um long. Any change of the routing around the refresh
+capacitors must be followed by the stage bench at the three corners (project row
+output_cm_p2).
