@@ -18,6 +18,7 @@ stepping ran out of the default 100 iterations (itl1) in the later analyses.
 ## Fix
 
 sim/amplify.sp sets itl1=1000. With it, stb converges in all 16 of its analyses at
-slow_cold with the same margins as before to the printed digit, and amp_ac and noise
-at the three corners are unchanged. The operating point itself is unique, so the
-limit changes no figure. The deck still needs source stepping at slow_cold.
+slow_cold, and its margins read the same to the printed digit as in the run that
+converged with the wider starting guess alone. amp_ac reads the same dc_gain at the
+three corners as without the option (96.906 dB at slow_cold). The deck still needs
+source stepping at slow_cold.
