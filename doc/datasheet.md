@@ -233,14 +233,17 @@ extracted, from the plot_settling bench (sim/plot_settling.sp, 0.1 ns step) in
 
 *Differential loop gain of the amplify configuration and of both booster loops, by
 Tian's method at the loop-break ports, as the stb bench measures it. The crossovers
-were 32 MHz for the amplify loop (85.0 degrees of margin), 97 MHz for the NMOS
-booster (63.5 degrees) and 83 MHz for the PMOS booster (67.4 degrees). Below 1 kHz
-the deck's DC paths set the response, so the curves start there. Note that the
-amplify loop gain levels off near 67 dB between about 30 Hz and 10 kHz, about 20 dB
-below what the open-loop gain of the dc_gain row (read at 1 Hz) and a feedback
-factor of 0.45 would give. The cause has not been looked into. Transistors with
-avemdac_amp extracted, from the plot_loops bench (sim/plot_loops.sp) in `make plots`,
-at tt.*
+were 32 MHz for the amplify loop (85.3 degrees of margin), 96 MHz for the NMOS
+booster (63.1 degrees) and 82 MHz for the PMOS booster (67.9 degrees). Below 1 kHz
+the deck's DC paths set the response, so the curves start there. Below 1 MHz the
+amplify curve is read by voltage injection at the input pair's gates: 84.3 dB at
+1 kHz, with its pole near 2 kHz. The dotted curve is the reading at the output
+joins, which levels off near 61 dB, because the core's own wiring from each output
+to its summing node closes a second loop inside the cell that no join outside it
+can open. The dc_gain row's 93.5 dB and a feedback factor of 0.45 give 86.6 dB at
+low frequency. Transistors with avemdac_amp extracted, from the plot_loops bench
+(sim/plot_loops.sp) at tt, drawn by the loop-gain step of sim/plots.py at commit
+01cc126; the 1 kHz figures come from the stb bench at tt on the same commit.*
 
 ### Noise
 
