@@ -238,8 +238,8 @@ booster (63.1 degrees) and 82 MHz for the PMOS booster (67.9 degrees). Below 1 k
 the deck's DC paths set the response, so the curves start there. Below 1 MHz the
 amplify curve is read by voltage injection at the input pair's gates: 84.3 dB at
 1 kHz, with its pole near 2 kHz. The dotted curve is the reading at the output
-joins, which levels off near 61 dB, because the core's own wiring from each output
-to its summing node closes a second loop inside the cell that no join outside it
+joins, which levels off near 61 dB, because the core's own wiring between the outputs
+and the summing nodes closes a second loop inside the cell that no join outside it
 can open. The dc_gain row's 93.5 dB and a feedback factor of 0.45 give 86.6 dB at
 low frequency. Transistors with avemdac_amp extracted, from the plot_loops bench
 (sim/plot_loops.sp) at tt, drawn by the loop-gain step of sim/plots.py at commit
@@ -339,7 +339,15 @@ commit f0b9c78 in a clean clone (its spec/values.csv).
 The noise row is an estimate from .noise, because ngspice has no periodic noise
 analysis. Sampling noise is the charge noise on Cs and Cf in P1, amplify noise is
 the P2 output noise weighted by the transfer onto the next stage's capacitors and
-divided by the stage gain of two, and both are added in power. The logic rows come
+divided by the stage gain of two, and both are added in power. The integral starts
+at 1 kHz, the first bin of a record of 10,000 conversions (1 ms at 10 MS/s). Noise
+slower than a record cannot be told from offset within it, and the converter's
+SNDR test uses 4096 conversions, whose first bin is 2.44 kHz, so the bound covers
+any test record of up to 10,000 conversions. From 100 Hz the bench reads 195.8 uV
+at tt and 105 C, against 185.2 uV from 1 kHz. Between 100 Hz and 1 kHz most of the
+density is the input pair's gate-current noise integrated on the summing nodes,
+which the stage resets in every P1, so the static .noise deck over-reads it there.
+The logic rows come
 from Icarus at the logic level, and the flow rows from the kit's stock OpenROAD
 flow, which times the slow and fast corners itself with a 5% derate. The drawn core
 has a configuration of its own (signoff/avemdac_amp.toml), which holds its DRC, its
