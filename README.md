@@ -80,9 +80,8 @@ e935d56, when the core was still a schematic with wire estimates.
 | trim_repeats | at most 0 | 0 to 0 | 0 | tt sample 1 |  | extracted core |
 | decisions | at most 0 | 0 | 0 | tt |  | extracted core |
 
-The rows tracking_h3, tracking_tau, tracking_spread, dc_gain_fullscale,
-trim_repeats and decisions are the project's own. Rows with mismatch seeds
-(gain_error, gain_error_untrimmed, psrr_mismatch, trim_repeats) give the range
+The rows from tracking_h3 down are the project's own. Rows with mismatch seeds
+(gain_error, gain_error_untrimmed, psrr_mismatch, trim_repeats, trim_verified) give the range
 over the eight seeds in the tt column. signoff labels every figure of the models
 configuration "on the schematic", but each run's cells.spice carries the
 extraction of avemdac_amp, so every row whose bench holds the amplifier is
@@ -102,12 +101,20 @@ out the noise that reaches the outputs above a few GHz from the next stage's own
 gates and the flip switches, which the next stage cannot hold.
 
 The small-signal decks (amp_ac, stb, noise) hold the output common mode within
-2.1 mV of VCM at their operating point. In the stage transient, the common mode
-at the end of P2 sits 26 mV below VCM at tt and 13 to 41 mV below it over the
-crossings (stage.output_cm_p2_error_mv). The small-signal rows are therefore
-read about that far above the common mode that the stage holds while it
-amplifies. The gain at full-scale swing, which moves each output 0.2 V, covers
-the headroom that this costs.
+2.1 mV of VCM at their operating point, and the stage holds it within 10 mV at
+the end of P2 (project row output_cm_p2). It used to sit 13 to 46 mV below VCM,
+because the CMFB's bottom-plate switches carried the output edge at the end of P2
+into its control node. They are now weak enough to hold the refresh capacitors
+through the edges (design note "Output common mode of the stage in P2").
+
+A dead trim fails the trim rows. Every seed must pass the tester's verifying
+conversion (trim_verified), the span at codes 0 and 63 is read at each corner
+(trim_span), and two copies of the netlist with Cs drawn 0.8% long and 0.8% short,
+written by the trim bench itself, are trimmed at 27 C typical and held at every
+corner (trim_long and trim_short). The design itself is unchanged by them. The
+drive bench applies the four (DH, DL) pairs, the bubble (1, 0) included, to
+avemdac_drive and avemdac_capnet alone and counts the DAC selections that differ
+from the code that avemdac_ctrl gives.
 
 ### Drawn core
 
