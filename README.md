@@ -33,56 +33,78 @@ real-number model of the stage serves system simulation.
 ## Results
 
 Every figure below comes from the `signoff run` that .ci/run made of commit
-f0b9c78 in a clean clone, with an empty HOME. That run took 1203 s of wall time
-and 136 CPU minutes on eight cores, the four planted faults included, and both
-configurations ended SIGNOFF PASS. Two later runs, of b99756f (datasheet,
-plotting script, empty pending list) and of fade2ef (the model benches'
-parameter step shared), also ended SIGNOFF PASS for both configurations, in 1429
-s and 167 CPU minutes and in 1236 s and 147 CPU minutes. The same benches thus
-cost 136 to 167 CPU minutes from one run to the next on this machine, around the
-150 minutes that CI is held to, and a 2-core machine would need an estimated 70
-to 85 minutes of wall time, which was not measured. Worst is the worst of tt,
-slow_cold (ss, 1.14 V, -40 C) and fast_hot (ff, 1.26 V, 105 C), or of the eight
-mismatch seeds where the row has them. The last column gives the worst figure of
-the rows that are now judged on the extracted core, from the CI run of commit
-e935d56, when the core was still a schematic with wire estimates.
+01cc126 in a clean clone, with ../shared beside it and an empty HOME. That run
+took 1791 s of wall time and 166 CPU minutes on eight cores, the five planted
+faults included. avemdac and avemdac_amp ended SIGNOFF PASS. avemdac_capnet ended
+SIGNOFF OPEN, with its one row in signoff/pending, because the capacitor network
+is not drawn yet. Of the summed run time of the models configuration's runs,
+psrr took 34% (eleven runs of 280 to 390 s), trim 32% (24 runs), tracking 9% and
+trim_parts 6%, and the planted faults took 204 s of wall time after them. In that
+run the three trim_parts runs were the last to start and ran alone for about
+200 s, so a later commit lists their rows ahead of the short benches. The time
+that this saves was not measured. A 2-core machine was not tried.
 
-| Row | Limit | tt | Worst | Where | Worst on the schematic core (e935d56) | Source |
-|---|---|---|---|---|---|---|
-| function_tt | at most 5 mV | 0.1507 | 0.1507 | tt |  | extracted core |
-| function | at most 5 mV | 0.1507 | 0.2108 | fast_hot |  | extracted core |
-| startup | at most 5 mV | 0.0987 | 0.1806 | fast_hot |  | extracted core |
-| power | at most 1.5 mW | 0.5856 | 0.5856 | tt |  | extracted core |
-| settling | at most 0.5 mV | 0.0239 | 0.0803 | fast_hot | 0.018 | extracted core |
-| gain_error | at least -0.1 and at most 0.1 % | -0.01257 to 0.0098 | -0.03028 | fast_hot sample 7 |  | extracted core |
-| gain_error_untrimmed (stretch) | printed % | -0.09928 to -0.02167 | -0.09928 | tt sample 3 |  | extracted core |
-| dc_gain | at least 80 dB | 93.53 | 88.63 | fast_hot | 88.02 | extracted core |
-| pm_amplify | at least 60 deg | 84.99 | 83.38 | fast_hot | 83.36 | extracted core |
-| pm_booster_n | at least 60 deg | 63.49 | 62.31 | slow_cold | 63.15 | extracted core |
-| pm_booster_p | at least 60 deg | 67.41 | 65.39 | slow_cold | 65.84 | extracted core |
-| pm_amplify_cm | at least 60 deg | 87.74 | 87.74 | tt | 87.79 | extracted core |
-| pm_booster_n_cm | at least 60 deg | 72.44 | 71.05 | slow_cold | 71.29 | extracted core |
-| pm_booster_p_cm | at least 60 deg | 77.87 | 76.13 | fast_hot | 77.18 | extracted core |
-| psrr | at least 50 dB | 58.69 | 57.6 | slow_cold | 60.82 | extracted core |
-| psrr_mismatch | at least 50 dB | 55.29 to 59.88 | 55.29 | tt sample 6 | 57.7 | extracted core |
-| noise | at most 200 uV | 185.3 | 185.3 | tt temp=105 |  | extracted core |
-| model_agreement | at most 1 mV | 0.0328 | 0.0328 | tt |  | model against extracted core |
-| model_sndr (stretch) | at least 57 dB | 59.68 | 59.68 | tt |  | model |
-| logic_bench | at most 0 | 0 | 0 | tt |  | Icarus |
-| logic_reset | at most 0 | 0 | 0 | tt |  | Icarus |
-| flow_setup | at least 0 ns | 47.7 | 47.7 | slow and fast |  | OpenROAD flow |
-| flow_hold | at least 0 ns | 0.254 | 0.254 | slow and fast |  | OpenROAD flow |
-| flow_route | at most 0 | 0 | 0 | slow and fast |  | OpenROAD flow |
-| tracking_h3 | at most -70 dBc | -85 | -79.52 | slow_cold |  | schematic |
-| tracking_tau | at most 2 ns | 0.3897 | 0.5834 | slow_cold |  | schematic |
-| tracking_spread | at most 0.2 ns | 0.05955 | 0.1359 | slow_cold |  | schematic |
-| dc_gain_fullscale | at least 80 dB | 92.61 | 84.04 | fast_hot |  | extracted core |
-| trim_repeats | at most 0 | 0 to 0 | 0 | tt sample 1 |  | extracted core |
-| decisions | at most 0 | 0 | 0 | tt |  | extracted core |
+Worst is the worst of tt, slow_cold (ss, 1.14 V, -40 C) and fast_hot (ff, 1.26 V,
+105 C), or of the eight mismatch seeds where the row has them. The next column
+gives the worst figure from the CI run of commit f0b9c78, with the core drawn
+before its halves were routed as mirror images and before the CMFB's switches
+were resized, and the one after it the last figure of the rows that are judged
+on the extracted core from the CI run of e935d56, when the core was still a
+schematic with wire estimates. Supply rejection thus stands at 65.8 dB worst and
+60.1 dB at the worst seed, against 60.8 and 57.7 dB on the schematic core and
+57.6 and 55.3 dB on the first drawn core.
+
+| Row | Limit | tt | Worst | Where | Worst, first drawn core (f0b9c78) | Worst, schematic core (e935d56) | Source |
+|---|---|---|---|---|---|---|---|
+| function_tt | at most 5 mV | 0.2545 | 0.2545 | tt | 0.1507 |  | extracted core |
+| function | at most 5 mV | 0.2545 | 0.3102 | fast_hot | 0.2108 |  | extracted core |
+| startup | at most 5 mV | 0.2546 | 0.3093 | fast_hot | 0.1806 |  | extracted core |
+| power | at most 1.5 mW | 0.5857 | 0.5857 | tt | 0.5856 |  | extracted core |
+| settling | at most 0.5 mV | 0.0257 | 0.0371 | fast_hot | 0.0803 | 0.018 | extracted core |
+| gain_error | at least -0.1 and at most 0.1 % | -0.01372 to 0.01525 | 0.036 | slow_cold sample 5 | -0.03028 |  | extracted core |
+| gain_error_untrimmed (stretch) | printed % | -0.1477 to -0.01372 | -0.1477 | tt sample 5 | -0.09928 |  | extracted core |
+| dc_gain | at least 80 dB | 93.52 | 88.63 | fast_hot | 88.63 | 88.02 | extracted core |
+| pm_amplify | at least 60 deg | 85.31 | 83.61 | fast_hot | 83.38 | 83.36 | extracted core |
+| pm_booster_n | at least 60 deg | 63.09 | 61.85 | slow_cold | 62.31 | 63.15 | extracted core |
+| pm_booster_p | at least 60 deg | 67.91 | 65.95 | slow_cold | 65.39 | 65.84 | extracted core |
+| pm_amplify_cm | at least 60 deg | 87.42 | 86.06 | slow_cold | 87.74 | 87.79 | extracted core |
+| pm_booster_n_cm | at least 60 deg | 72.85 | 71.46 | slow_cold | 71.05 | 71.29 | extracted core |
+| pm_booster_p_cm | at least 60 deg | 77.84 | 76.08 | fast_hot | 76.13 | 77.18 | extracted core |
+| psrr | at least 50 dB | 70.45 | 65.77 | slow_cold | 57.6 | 60.82 | extracted core |
+| psrr_mismatch | at least 50 dB | 60.08 to 71.56 | 60.08 | tt sample 1 | 55.29 | 57.7 | extracted core |
+| noise | at most 200 uV | 185.2 | 185.2 | tt temp=105 | 185.3 |  | extracted core |
+| model_agreement | at most 1 mV | 0.0154 | 0.0154 | tt | 0.0328 |  | model against extracted core |
+| model_sndr (stretch) | at least 57 dB | 59.59 | 59.59 | tt | 59.68 |  | model |
+| logic_bench | at most 0 | 0 | 0 | tt | 0 |  | Icarus |
+| logic_reset | at most 0 | 0 | 0 | tt | 0 |  | Icarus |
+| flow_setup | at least 0 ns | 47.7 | 47.7 | slow and fast | 47.7 |  | OpenROAD flow |
+| flow_hold | at least 0 ns | 0.254 | 0.254 | slow and fast | 0.254 |  | OpenROAD flow |
+| flow_route | at most 0 | 0 | 0 | slow and fast | 0 |  | OpenROAD flow |
+| tracking_h3 | at most -70 dBc | -85.01 | -79.52 | slow_cold | -79.52 |  | schematic |
+| tracking_tau | at most 2 ns | 0.3897 | 0.5834 | slow_cold | 0.5834 |  | schematic |
+| tracking_spread | at most 0.2 ns | 0.05955 | 0.1359 | slow_cold | 0.1359 |  | schematic |
+| dc_gain_fullscale | at least 80 dB | 92.61 | 84.13 | fast_hot | 84.04 |  | extracted core |
+| trim_repeats | at most 0 | 0 to 0 | 0 | tt sample 1 | 0 |  | extracted core |
+| trim_verified | at least 1 | 1 to 1 | 1 | tt sample 1 |  |  | extracted core |
+| trim_span_code_0 | at least 0.97 % | 1.072 | 1.072 | tt |  |  | extracted core |
+| trim_span_code_63 | at most -0.97 % | -0.9948 | -0.9941 | slow_cold |  |  | extracted core |
+| trim_long | at least -0.1 and at most 0.1 % | 0.01467 | 0.03583 | slow_cold |  |  | extracted core |
+| trim_short | at least -0.1 and at most 0.1 % | 0.00527 | 0.02598 | slow_cold |  |  | extracted core |
+| trim_long_untrimmed (stretch) | printed % | 0.3101 | 0.3101 | tt |  |  | extracted core |
+| trim_short_untrimmed (stretch) | printed % | -0.4866 | -0.4866 | tt |  |  | extracted core |
+| trim_parts_verified | at least 1 | 1 | 1 | tt |  |  | extracted core |
+| trim_parts_repeats | at most 0 | 0 | 0 | tt |  |  | extracted core |
+| output_cm_p2 | at least -10 and at most 10 mV | 4.068 | 4.068 | tt |  |  | extracted core |
+| decisions | at most 0 | 0 | 0 | tt | 0 |  | extracted core |
+| drive_selections | at most 0 | 0 | 0 | tt |  |  | schematic |
+
+In that run trim_verified and trim_repeats were judged at tt alone. The same run's
+trim logs print verify_passed = 1 and repeats = 0 for all 24 runs at the three
+corners, and both rows now hold at every corner.
 
 The rows from tracking_h3 down are the project's own. Rows with mismatch seeds
-(gain_error, gain_error_untrimmed, psrr_mismatch, trim_repeats, trim_verified) give the range
-over the eight seeds in the tt column. signoff labels every figure of the models
+(gain_error, gain_error_untrimmed, psrr_mismatch, trim_repeats, trim_verified)
+give the range over the eight seeds in the tt column. signoff labels every figure of the models
 configuration "on the schematic", but each run's cells.spice carries the
 extraction of avemdac_amp, so every row whose bench holds the amplifier is
 judged on the extracted core with the other blocks from their schematics.
@@ -120,9 +142,16 @@ from the code that avemdac_ctrl gives.
 
 | Figure | Value |
 |---|---|
-| avemdac_amp.area_um2 | 31625 um2 (109.8 um by 288.1 um) |
-| avemdac_amp.wiring_fF | 1108 fF of extracted wiring capacitance |
+| avemdac_amp.area_um2 | 33792 um2 (110.1 um by 306.9 um) |
+| avemdac_amp.wiring_fF | 1319 fF of extracted wiring capacitance |
 | LVS | 81 devices and 29 ports match |
+| Largest gap between a P and an N net | 1.4 fF (tests/test_core_symmetry.py, 5% or 2 fF) |
+
+The two halves are routed as mirror images about the core's axis, and each bias
+line keeps a supply track between itself and the signal tracks. Before that the
+core measured 31625 um2 with 1108 fF of wiring, OUTP carried 87.7 fF against
+59.2 fF on OUTN, and OUTN alone coupled 10.8 fF to VBN. The figures come from the
+avemdac_amp configuration of the same CI run.
 
 ![avemdac_amp layout](doc/avemdac_amp.png)
 
@@ -133,7 +162,8 @@ doc/avemdac_amp.png is made by `make layout-png`.
 `make crossings` runs each block's shortest bench at seven crossings of the
 corner ranges, outside CI, and writes doc/crossings.md. `make steps` compares
 each transient bench at its step with a 0.1 ns run and writes
-doc/time-steps.md. The tables in both files name the commit they ran on.
+doc/time-steps.md. The tables in both files name the commit they ran on. Neither was
+repeated after the core's halves were mirrored and the CMFB was resized.
 
 ### Listed misses
 
@@ -191,9 +221,11 @@ here rather than in signoff/pending.
 | Finding | Seen in |
 |---|---|
 | In the stage, the comparators trip below 94 mV, against 98 mV on their own. A likely cause is the ladder taps, which recover from kickback with a time constant of about one conversion since the ladders draw under 1 uA. The back end corrects up to 100 mV of threshold error | model bench, 64-level run |
-| The amplify loop gain reads 92 dB at 1 Hz but about 67 dB from 30 Hz to 10 kHz. The DC-path inductors of the small-signal decks resonate with Cf near 7 Hz, which may set the 1 Hz reading apart, and the dc_gain row reads at 1 Hz. This was not investigated further | `make plots`, loop-gain curve |
-| The output common mode at the end of P2 sits 13 to 41 mV below VCM in the transient, while the small-signal decks hold it within 2.1 mV | stage bench, crossing runs |
-| The unboosted gain is 42.7 to 46.0 dB, short of the plan's 48 dB target, while the boosted gain meets 80 dB with 8.6 dB to spare | amp_ac, crossing runs |
+| stb's output joins read the amplify loop gain as 61.5 dB at 1 kHz, against 84.3 dB by voltage injection at the amplifier inputs, because the core's own wiring between the outputs and the summing nodes closes a loop inside the cell that no outside join opens. The bench prints the input-pin reading (loop_gain_amplify_1k_db) and takes the margins from the joins | stb, design note "Loop gain read low below 100 kHz at the output joins" |
+| The output common mode in P2 rests on a balance of charge injection in the CMFB in which 0.75 fF of imbalance between the P2D and P1D wiring beside the refresh capacitors is worth about 13 mV. A change of the routing there must be followed by the stage bench at the three corners | stage, design note "Output common mode of the stage in P2" |
+| At slow_cold the amplify deck reaches its operating point only by source stepping, and needs itl1=1000 for it | stb, design note "Amplify deck without an operating point at slow_cold" |
+| pm_booster_n is 61.8 degrees at slow_cold, 1.8 degrees above its limit | stb |
+| The unboosted gain is 43.1 to 45.6 dB over the three corners, short of the plan's 48 dB target, while the boosted gain meets 80 dB with 8.6 dB to spare | amp_ac |
 
 ## Use
 

@@ -146,6 +146,12 @@ of about 0.031%. The step is not constant, because the gain follows
 1 + Cs / (Cf + code d), and it shrinks by about 8% from code 0 to code 63. The tester therefore reads the gain at
 three codes and fits its own step law per part.
 
+In the CI run of commit 01cc126 the span read +1.072% to +1.074% at code 0 and
+-0.994% to -0.997% at code 63 over the three corners. Two copies of the stage with
+Cs drawn 0.8% long and 0.8% short, which start at +0.31% and -0.49%, were trimmed
+at 27 C typical and held within 0.036% of a gain of two at every corner. The eight
+mismatch seeds started at -0.148% to -0.014% and were held within 0.036%.
+
 The tester procedure is the Python package `avemdac.trim`, which a test floor
 installs. It works only through the back end's readings, so it needs no access to
 the analog outputs. The procedure is as follows.
@@ -299,41 +305,56 @@ marks a corner that the row does not cover. "extracted core" means the transisto
 stage with avemdac_amp extracted and the other blocks as schematics (signoff's
 values.csv calls such a figure schematic, because the other blocks are). The
 figures come from the `signoff run signoff/avemdac.toml` that .ci/run made of
-commit f0b9c78 in a clean clone (its spec/values.csv).
+commit 01cc126 in a clean clone (its spec/values.csv).
 
 
 | Row | Quantity | Limit | Unit | Source | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|---|---|
-| function_tt | Residue error, eight levels across full scale | at most 5 | mV | extracted core | 0.1507 | not run | not run |
-| function | Residue error, eight levels across full scale | at most 5 | mV | extracted core | 0.1507 | 0.1182 | 0.2108 |
-| startup | Residue error after a supply ramp from zero, conversions 16 to 20 | at most 5 | mV | extracted core | 0.0987 | 0.07626 | 0.1806 |
-| power | Supply power at 10 MS/s | at most 1.5 | mW | extracted core | 0.5856 | not run | not run |
-| settling | Settling error after a full-scale step, against a tenfold amplify phase | at most 0.5 | mV | extracted core | 0.0239 | 0.0133 | 0.0803 |
-| gain_error | Interstage gain error after trim, code set at tt and held (8 seeds) | -0.1 to 0.1 | % | extracted core | -0.01257 to 0.0098 | 0.00927 to 0.02652 | -0.03028 to 0.00791 |
-| gain_error_untrimmed | Interstage gain error before trim (8 seeds) | printed | % | extracted core | -0.09928 to -0.02167 | not run | not run |
-| dc_gain | OTA DC gain, booster loops closed | at least 80 | dB | extracted core | 93.53 | 96.91 | 88.63 |
-| pm_amplify | Phase margin, differential loop in the amplify configuration | at least 60 | deg | extracted core | 84.99 | 87.46 | 83.38 |
-| pm_booster_n | Phase margin, NMOS-cascode booster loop | at least 60 | deg | extracted core | 63.49 | 62.31 | 64.37 |
-| pm_booster_p | Phase margin, PMOS-cascode booster loop | at least 60 | deg | extracted core | 67.41 | 65.39 | 69.36 |
-| pm_amplify_cm | Phase margin, common-mode loop in the amplify configuration | at least 60 | deg | extracted core | 87.74 | 88.45 | 88.45 |
-| pm_booster_n_cm | Phase margin, common-mode loop of the NMOS-cascode booster | at least 60 | deg | extracted core | 72.44 | 71.05 | 75.59 |
-| pm_booster_p_cm | Phase margin, common-mode loop of the PMOS-cascode booster | at least 60 | deg | extracted core | 77.87 | 78.93 | 76.13 |
-| psrr | Residue disturbance from a 20 mVpp 1 MHz supply tone, below the tone | at least 50 | dB | extracted core | 58.69 | 57.6 | 60.5 |
-| psrr_mismatch | Supply rejection under mismatch (8 seeds) | at least 50 | dB | extracted core | 55.29 to 59.88 | not run | not run |
-| noise | Input-referred noise at 105 C, sampling and amplify, .noise estimate | at most 200 | uV rms | extracted core | 185.3 (105 C) | not run | not run |
-| model_agreement | Model residue against the transistors over 64 levels | at most 1 | mV | model and extracted core | 0.0328 | not run | not run |
-| model_sndr | Model SNDR as the first stage of an ideal pipeline, 1 MHz (stretch) | at least 57 | dB | model | 59.68 | not run | not run |
+| function_tt | Residue error, eight levels across full scale | at most 5 | mV | extracted core | 0.2545 | not run | not run |
+| function | Residue error, eight levels across full scale | at most 5 | mV | extracted core | 0.2545 | 0.1908 | 0.3102 |
+| startup | Residue error after a supply ramp from zero, conversions 16 to 20 | at most 5 | mV | extracted core | 0.2546 | 0.1889 | 0.3093 |
+| power | Supply power at 10 MS/s | at most 1.5 | mW | extracted core | 0.5857 | not run | not run |
+| settling | Settling error after a full-scale step, against a tenfold amplify phase | at most 0.5 | mV | extracted core | 0.0257 | 0.0154 | 0.0371 |
+| gain_error | Interstage gain error after trim, code set at tt and held (8 seeds) | -0.1 to 0.1 | % | extracted core | -0.01372 to 0.01525 | 0.00681 to 0.036 | -0.02875 to -0.00316 |
+| gain_error_untrimmed | Interstage gain error before trim (8 seeds) | printed | % | extracted core | -0.1477 to -0.01372 | not run | not run |
+| dc_gain | OTA DC gain, booster loops closed | at least 80 | dB | extracted core | 93.52 | 96.91 | 88.63 |
+| pm_amplify | Phase margin, differential loop in the amplify configuration | at least 60 | deg | extracted core | 85.31 | 87.92 | 83.61 |
+| pm_booster_n | Phase margin, NMOS-cascode booster loop | at least 60 | deg | extracted core | 63.09 | 61.85 | 63.98 |
+| pm_booster_p | Phase margin, PMOS-cascode booster loop | at least 60 | deg | extracted core | 67.91 | 65.95 | 69.84 |
+| pm_amplify_cm | Phase margin, common-mode loop in the amplify configuration | at least 60 | deg | extracted core | 87.42 | 86.06 | 89.16 |
+| pm_booster_n_cm | Phase margin, common-mode loop of the NMOS-cascode booster | at least 60 | deg | extracted core | 72.85 | 71.46 | 76 |
+| pm_booster_p_cm | Phase margin, common-mode loop of the PMOS-cascode booster | at least 60 | deg | extracted core | 77.84 | 79.01 | 76.08 |
+| psrr | Residue disturbance from a 20 mVpp 1 MHz supply tone, below the tone | at least 50 | dB | extracted core | 70.45 | 65.77 | 74.87 |
+| psrr_mismatch | Supply rejection under mismatch (8 seeds) | at least 50 | dB | extracted core | 60.08 to 71.56 | not run | not run |
+| noise | Input-referred noise at 105 C, sampling and amplify, .noise estimate | at most 200 | uV | extracted core | 185.2 (105 C) | not run | not run |
+| model_agreement | Model residue against the transistors over 64 levels | at most 1 | mV | model and extracted core | 0.0154 | not run | not run |
+| model_sndr | Model SNDR as the first stage of an ideal pipeline, 1 MHz (stretch) | at least 57 | dB | model | 59.59 | not run | not run |
 | logic_bench | Failed checks of the self-checking bench around the model | at most 0 |  | logic (Icarus) | 0 | not run | not run |
 | logic_reset | Unknown outputs after reset | at most 0 |  | logic (Icarus) | 0 | not run | not run |
 | flow_setup | Worst setup slack, slow and fast corners, 5% derate | at least 0 | ns | OpenROAD flow | 47.7 (slow and fast) | not run | not run |
 | flow_hold | Worst hold slack, slow and fast corners, 5% derate | at least 0 | ns | OpenROAD flow | 0.254 (slow and fast) | not run | not run |
 | flow_route | Routing violations after detailed routing | at most 0 |  | OpenROAD flow | 0 (slow and fast) | not run | not run |
-| tracking_h3 | Third harmonic of the held charge, full-scale sine, referred to 1 MHz | at most -70 | dBc | schematic | -85 | -79.52 | -90.15 |
+| tracking_h3 | Third harmonic of the held charge, full-scale sine, referred to 1 MHz | at most -70 | dBc | schematic | -85.01 | -79.52 | -90.15 |
 | tracking_tau | Largest tracking time constant over 0.35 to 0.75 V | at most 2 | ns | schematic | 0.3897 | 0.5834 | 0.3268 |
 | tracking_spread | Spread of the tracking time constant over 0.35 to 0.75 V | at most 0.2 | ns | schematic | 0.05955 | 0.1359 | 0.0255 |
-| dc_gain_fullscale | OTA DC gain with each output 0.2 V from VCM, worse sign | at least 80 | dB | extracted core | 92.61 | 96.29 | 84.04 |
-| trim_repeats | Trim runs that needed the 1 Tohm shunt to find an operating point (8 seeds) | at most 0 |  | extracted core | 0 to 0 | not run | not run |
+| dc_gain_fullscale | OTA DC gain with each output 0.2 V from VCM, worse sign | at least 80 | dB | extracted core | 92.61 | 96.29 | 84.13 |
+| trim_repeats | Trim runs that needed the 1 Tohm shunt to find an operating point (8 seeds) | at most 0 |  | extracted core | 0 to 0 | 0 to 0 (printed) | 0 to 0 (printed) |
+| trim_verified | The tester's verifying conversion passed, every seed trimmed at 27 C typical | at least 1 |  | extracted core | 1 to 1 | 1 to 1 (printed) | 1 to 1 (printed) |
+| trim_span_code_0 | Stage gain at code 0 against code 32, read at the corner | at least 0.97 | % | extracted core | 1.072 | 1.073 | 1.074 |
+| trim_span_code_63 | Stage gain at code 63 against code 32, read at the corner | at most -0.97 | % | extracted core | -0.9948 | -0.9941 | -0.9969 |
+| trim_long | Gain error after trim of a copy with Cs drawn 0.8% long, code set at 27 C typical | -0.1 to 0.1 | % | extracted core | 0.01467 | 0.03583 | -0.00598 |
+| trim_short | Gain error after trim of a copy with Cs drawn 0.8% short, code set at 27 C typical | -0.1 to 0.1 | % | extracted core | 0.00527 | 0.02598 | -0.01258 |
+| trim_long_untrimmed | Gain error of the long copy before trim, printed (stretch) | printed | % | extracted core | 0.3101 | not run | not run |
+| trim_short_untrimmed | Gain error of the short copy before trim, printed (stretch) | printed | % | extracted core | -0.4866 | not run | not run |
+| trim_parts_verified | The verifying conversion passed for both copies | at least 1 |  | extracted core | 1 | 1 | 1 |
+| trim_parts_repeats | Runs of the two copies repeated with a 1 Tohm shunt because no operating point was found | at most 0 |  | extracted core | 0 | 0 | 0 |
+| output_cm_p2 | Output common mode at the end of P2 against VCM, the worst of the eight levels | -10 to 10 | mV | extracted core | 4.068 | -2.313 | 3.436 |
 | decisions | Comparator decisions that differ from the ideal one | at most 0 |  | extracted core | 0 | 0 | 0 |
+| drive_selections | Decision pairs (DH, DL) whose DAC selection differs from the logic's code, the bubble included | at most 0 |  | schematic | 0 | 0 | 0 |
+
+In that run the rows trim_verified and trim_repeats were judged at tt alone. Their
+figures at slow_cold and fast_hot, marked printed, come from the same run's trim
+logs, and both rows now hold at every corner.
 
 
 The noise row is an estimate from .noise, because ngspice has no periodic noise
