@@ -6,7 +6,7 @@ They worked concrete cases through it and reported nine faults (R1 to R9), each
 fixed in the plan. A second and third reading of the plan and the first benches
 found R10 to R19, and a fourth, which read the first cut as built and ran it in a
 fixture written apart from the project's, found R20 to R25. A fifth read the
-drawn core, the model and the logic as built and found R26 to R30. This table keeps each
+drawn core, the model and the logic as built and found R26 to R30 and the stage's common mode in P2. This table keeps each
 case with its severity, the fix or the reason for none, and the run or test that
 covers it.
 
@@ -300,3 +300,17 @@ signoff/pending.
        1 kHz, the first bin of a record of 10,000 conversions.
      - ``noise`` prints input_noise_uv (185.3 uV at tt and 105 C),
        input_noise_from_100hz_uv (196.0 uV) and dc_path_change_100hz_pct.
+   * - P2 common mode
+     - In the stage the output common mode at the end of P2 sat 26 mV below VCM
+       at tt and 20 to 46 mV below it at slow_cold and fast_hot, while the
+       small-signal decks held it within 2.1 mV, so the full-scale gain row was
+       read above the common mode that the stage holds.
+     - low
+     - The CMFB's bottom-plate switches carried the output edge at the end of P2
+       into CMOUT, and the anchor's gate leakage pulled CMOUT down at fast_hot.
+       The bottom-plate switches are 0.15 um wide (share 1 um, refresh 1.6 um
+       long, retuned on the mirrored routing) and the anchor devices 2.5 um
+       long (design note "Output common mode of the stage in P2").
+     - ``stage`` (project row output_cm_p2, within 10 mV): +4.1, -2.3 and
+       +3.4 mV at tt, slow_cold and fast_hot in the CI run of 01cc126.
+

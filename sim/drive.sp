@@ -3,7 +3,7 @@
 
 vdd vdd 0 {vdd}
 
-* print and largest step
+* print and largest step; a 0.1 ns run at slow_cold gave the same selections and plate levels
 .param tstep=0.5n
 .csparam tstep={tstep}
 
