@@ -6,9 +6,9 @@ They worked concrete cases through it and reported nine faults (R1 to R9), each
 fixed in the plan. A second and third reading of the plan and the first benches
 found R10 to R19, and a fourth, which read the first cut as built and ran it in a
 fixture written apart from the project's, found R20 to R25. A fifth read the
-drawn core, the model and the logic as built and found R26 to R30 and the stage's common mode in P2. This table keeps each
-case with its severity, the fix or the reason for none, and the run or test that
-covers it.
+drawn core, the model and the logic as built and found R26 to R30 and the
+stage's common mode in P2. This table keeps each case with its severity, the fix
+or the reason for none, and the run or test that covers it.
 
 Figures come from ``signoff sim signoff/avemdac.toml BENCH --corner CORNER`` of
 the named bench, from the crossing runs of ``make crossings`` (doc/crossings.md,
