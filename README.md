@@ -41,8 +41,12 @@ is not drawn yet. Of the summed run time of the models configuration's runs,
 psrr took 34% (eleven runs of 280 to 390 s), trim 32% (24 runs), tracking 9% and
 trim_parts 6%, and the planted faults took 204 s of wall time after them. In that
 run the three trim_parts runs were the last to start and ran alone for about
-200 s, so a later commit lists their rows ahead of the short benches. The time
-that this saves was not measured. A 2-core machine was not tried.
+200 s, so a later commit lists their rows ahead of the short benches. A second
+clean-clone CI run, of commit 757b6e2 with that order and with trim_verified and
+trim_repeats judged at every corner, gave the same figure in every row of the
+first run, ended with the same three verdicts, and took 1563 s of wall time and
+171 CPU minutes. psrr then took 34% of the summed run time and trim 26%. A 2-core
+machine was not tried.
 
 Worst is the worst of tt, slow_cold (ss, 1.14 V, -40 C) and fast_hot (ff, 1.26 V,
 105 C), or of the eight mismatch seeds where the row has them. The next column
@@ -98,9 +102,9 @@ schematic with wire estimates. Supply rejection thus stands at 65.8 dB worst and
 | decisions | at most 0 | 0 | 0 | tt | 0 |  | extracted core |
 | drive_selections | at most 0 | 0 | 0 | tt |  |  | schematic |
 
-In that run trim_verified and trim_repeats were judged at tt alone. The same run's
-trim logs print verify_passed = 1 and repeats = 0 for all 24 runs at the three
-corners, and both rows now hold at every corner.
+In the run of 01cc126 trim_verified and trim_repeats were judged at tt alone. In
+the run of 757b6e2 they were judged at every corner, with verify_passed = 1 and
+repeats = 0 for all 24 runs.
 
 The rows from tracking_h3 down are the project's own. Rows with mismatch seeds
 (gain_error, gain_error_untrimmed, psrr_mismatch, trim_repeats, trim_verified)

@@ -354,7 +354,8 @@ commit 01cc126 in a clean clone (its spec/values.csv).
 
 In that run the rows trim_verified and trim_repeats were judged at tt alone. Their
 figures at slow_cold and fast_hot, marked printed, come from the same run's trim
-logs, and both rows now hold at every corner.
+logs. In the CI run of commit 757b6e2 both rows were judged at every corner with
+the same figures, and every other figure of the table read the same.
 
 
 The noise row is an estimate from .noise, because ngspice has no periodic noise
