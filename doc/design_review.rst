@@ -238,14 +238,16 @@ signoff/pending.
      - stb read the amplify loop gain as 66.7 dB at 1 kHz at its output joins,
        against 84.3 dB by voltage injection at the amplifier inputs at tt.
      - medium
-     - The method was sound. The extracted core couples OUTN to XN through
+     - The method was sound. The first drawn core coupled OUTN to XN through
        0.46 fF inside the cell, a loop of about 17 dB that no join outside the
        cell opens (design note "Loop gain read low below 100 kHz at the output
        joins"). sim/amplify.sp joins each summing node to its input pin
        through a zero-volt source, and stb reads the loop gain at 1 kHz there.
-       The margins still come from the output joins.
-     - ``stb`` prints loop_gain_amplify_1k_db (84.25 dB at tt, 87.54 dB at
-       slow_cold) beside loop_gain_amplify_join_1k_db and
+       The margins still come from the output joins. On the mirrored core each
+       output couples about 0.4 fF to its own summing node.
+     - ``stb`` prints loop_gain_amplify_1k_db (84.25, 87.55 and 75.99 dB at
+       tt, slow_cold and fast_hot in the CI run of 757b6e2) beside
+       loop_gain_amplify_join_1k_db (61.5 dB at tt) and
        loop_gain_amplify_from_dc_gain_db (86.58 dB at tt).
        tests/cases/stb_bypass.sp, a high-gain loop with 1 fF from the driver's
        output to its own input, reads within 0.05 dB of its closed form at the

@@ -289,8 +289,9 @@ def loop_gain():
             label += f": {crossover / 1e6:.0f} MHz, {margin:.1f} deg"
         shown = frequency >= 1e3
         if loop == "amplify":
-            # The joins at the outputs leave the core's own OUTN to XN coupling closed,
-            # which takes about 17 dB off their reading below 100 kHz. Below 1 MHz the curve
+            # The joins at the outputs leave closed the loop that the core's own wiring from
+            # the outputs to the summing nodes makes, which lowers their reading below
+            # 100 kHz (by about 23 dB at 1 kHz on the mirrored core). Below 1 MHz the curve
             # is therefore the injection at the input pins, whose pins' own current lifts it
             # by about 0.5 dB, and the joins' reading is dotted.
             inside, (returned, returned_phase) = columns(folder / "plot_loop_amplify_input.txt", 2)

@@ -32,3 +32,7 @@ to 30 MHz, so the crossover and the margin still come from the output joins, whe
 coupled loop has fallen far below unity. tests/cases/stb_bypass.sp is a loop with 1 fF
 from the driver's output to its own input, which the output joins read 57 dB low and the
 input pins read within 0.03 dB.
+
+After the core's halves were routed as mirror images, OUTP couples 0.38 fF to XP and
+OUTN 0.41 fF to XN. The inner loop is then a differential one, and the output joins read
+61.5 dB at 1 kHz against 84.3 dB at the input pins (stb at tt, CI run of 01cc126).
