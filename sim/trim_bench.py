@@ -245,6 +245,13 @@ def skewed_netlist(text, ratio):
     return text
 
 
+def law_readings(conversions, name, header):
+    """One run at code 32 and then the law's other codes; the readings and gain of each."""
+    codes = [trim.CODE_RESET] + [c for c in trim.LAW_CODES if c != trim.CODE_RESET]
+    readings = conversions.run_codes(name, header, codes, trim.LEVELS)
+    return readings, {code: trim.fit_gain(readings[code]) for code in codes}
+
+
 def spans(gains):
     """Gain change at codes 0 and 63 from code 32, in %."""
     return {end: (gains[end] / gains[trim.CODE_RESET] - 1.0) * 100.0
@@ -259,9 +266,7 @@ def trim_part(conversions, header, corner, prefix=""):
     typical = typical_header(header)
 
     # step law at the trimming corner
-    codes = [trim.CODE_RESET] + [c for c in trim.LAW_CODES if c != trim.CODE_RESET]
-    readings = conversions.run_codes("trim_law", typical, codes, trim.LEVELS)
-    gains = {code: trim.fit_gain(readings[code]) for code in codes}
+    readings, gains = law_readings(conversions, "trim_law", typical)
     law, code = trim.choose_code(gains)
     gain = gains[trim.CODE_RESET]
 
@@ -312,9 +317,7 @@ def trim_parts(folder, netlist, header, corner):
 
 def corner_spans(conversions, header):
     """Trim range of the design at the run's own corner."""
-    codes = [trim.CODE_RESET] + [c for c in trim.LAW_CODES if c != trim.CODE_RESET]
-    readings = conversions.run_codes("span", header, codes, trim.LEVELS)
-    gains = {code: trim.fit_gain(readings[code]) for code in codes}
+    _, gains = law_readings(conversions, "span", header)
     for end, span in spans(gains).items():
         print(f"span_code_{end}_pct = {span:.5f}")
 
