@@ -79,7 +79,7 @@ set pin_n = ( pinn )
 
     * voltage injection at the driver's own input
     * The joins leave closed any path from the driver's output back to its own input
-    * that bypasses them (the drawn core couples OUTN to XN), and that path's own return
+    * that bypasses them (the drawn core couples each output to a summing node), and that path's own return
     * difference comes off their low-frequency reading. At the input pins every return
     * path lands on the driving side. The pins' own current lifts this reading by about
     * their capacitance over the summing node's, so the margin still comes from the joins.
