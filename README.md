@@ -45,7 +45,9 @@ run the three trim_parts runs were the last to start and ran alone for about
 clean-clone CI run, of commit 757b6e2 with that order and with trim_verified and
 trim_repeats judged at every corner, gave the same figure in every row of the
 first run, ended with the same three verdicts, and took 1563 s of wall time and
-171 CPU minutes. psrr then took 37% of the summed run time and trim 29%. A 2-core
+171 CPU minutes. psrr then took 37% of the summed run time and trim 29%. A third,
+of commit 0a738cc (comments and one helper of the trim bench), again gave the same
+figures and verdicts, in 1469 s of wall time and 159 CPU minutes. A 2-core
 machine was not tried.
 
 Worst is the worst of tt, slow_cold (ss, 1.14 V, -40 C) and fast_hot (ff, 1.26 V,
