@@ -10,7 +10,7 @@ CORNERS := tt,slow_cold,fast_hot
 all: test
 
 # the stage at typical, with its transfer
-stage:
+stage: extracted
 	signoff sim signoff/avemdac.toml stage --corner tt
 	@grep '^conversion' $(RUNS).stage/spec/stage/tt/run.log
 
@@ -42,22 +42,32 @@ design-benches:
 steps:
 	$(PYTHON) -m sim.time_steps
 
-# the core's layout, drawn by its script into build/gds/avemdac_amp.gds
+# drawn blocks: each layout script writes build/gds/BLOCK.gds, and Magic's extraction
+# with the fingers merged is the netlist that signoff simulates. Both are file targets,
+# so a bench rebuilds them only after a layout script or a schematic changed.
 .PHONY: layout layout-png extracted
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+DRAWN := avemdac_amp
+AMP_SCHEMATIC := design/avemdac_amp.sp design/avemdac_ota.sp design/avemdac_booster_n.sp \
+  design/avemdac_booster_p.sp design/avemdac_cmfb.sp
 
-layout:
-	$(KLAYOUT) -r layout/avemdac_amp.py
+layout: $(DRAWN:%=build/gds/%.gds)
 
-# Magic's extraction of the core with its fingers merged, the netlist that signoff simulates
-# It runs from a configuration of its own, because signoff/avemdac_amp.toml already names
-# the merged netlist that this target makes.
-extracted: layout
-	signoff extract layout/extract.toml avemdac_amp
-	$(PYTHON) layout/merge_fingers.py build/extracted/avemdac_amp.spice build/extracted/avemdac_amp_merged.spice
+build/gds/%.gds: layout/%.py
+	$(KLAYOUT) -r $<
+
+# The extraction runs from a configuration of its own, because the blocks' signoff
+# configurations already name the merged netlists that these targets make.
+extracted: $(DRAWN:%=build/extracted/%_merged.spice)
+
+build/extracted/%_merged.spice: build/gds/%.gds design/%.sp layout/extract.toml layout/merge_fingers.py
+	signoff extract layout/extract.toml $*
+	$(PYTHON) layout/merge_fingers.py build/extracted/$*.spice $@
+
+build/extracted/avemdac_amp_merged.spice: $(AMP_SCHEMATIC)
 
 # generates doc/avemdac_amp.png from the layout
-layout-png: layout
+layout-png: build/gds/avemdac_amp.gds
 	$(KLAYOUT) -r layout/avemdac_amp_png.py
 
 lock:
