@@ -7,9 +7,9 @@ run. In simulation the residue is the held voltage across the next-stage load,
 which is not quantised, so one conversion a level stands in for the back end's
 stepped readings.
 
-`parts` trims two bench-side copies of the stage whose sampling capacitors are
-drawn 0.8% long and 0.8% short, parts that need the array, and `span` reads the
-trim range of the design itself at the run's corner.
+`parts` trims two bench-side copies of the stage, one with a kit capacitor of 0.8%
+of Cs across each Cs (long) and one with it across each Cf (short), parts that need
+the array, and `span` reads the trim range of the design itself at the run's corner.
 """
 
 import os
@@ -34,9 +34,13 @@ STEP = "0.5n"
 STEP_PARAMETER = re.compile(r"^\.param tstep=(\S+)\s*$", re.M)
 TRIM_HIGH = 0.6
 
-# bench-side copies of the sampling capacitors, the design itself unchanged
-PARTS = (("long", 1.008), ("short", 0.992))
-SAMPLING_CAPACITOR = re.compile(r"^(XCs[pn] \S+ \S+ cap_cmim w=\S+ l=)([0-9.]+)u( .*)?$", re.M)
+# bench-side copies with an added capacitor, the design itself unchanged
+# A 1.58 um cap_cmim is 4.00 fF, 0.8% of Cs (499.8 fF). It goes between the summing
+# node and the named bottom plate of Cs (long part) or of Cf (short part) on each side.
+EXTRA_SIDE = "1.58u"
+PARTS = (("long", ("bsp", "bsn")), ("short", ("bfp", "bfn")))
+SUMMING = {"bsp": "XP", "bfp": "XP", "bsn": "XN", "bfn": "XN"}
+NETWORK = re.compile(r"^\.subckt\s+avemdac_capnet\s.*?^\.ends\b[^\n]*$", re.M | re.S | re.I)
 
 TYPICAL = [
     (re.compile(r"(cornerMOSlv\.lib mos_)(ss|ff|tt|sf|fs)"), r"\1tt"),
@@ -234,15 +238,22 @@ def check_trim_lines(name, output, codes):
             raise BenchError(f"{name}: conversion {conversion} ran at code {seen}, not {code}")
 
 
-def skewed_netlist(text, ratio):
-    """The netlist with both sampling capacitors drawn ratio times as long."""
-    def longer(match):
-        return f"{match.group(1)}{float(match.group(2)) * ratio:.4f}u{match.group(3) or ''}"
-
-    text, count = SAMPLING_CAPACITOR.subn(longer, text)
-    if count != 2:
-        raise BenchError(f"netlist has {count} sampling capacitor lines, expected XCsp and XCsn")
-    return text
+def part_netlist(text, plates):
+    """The netlist with a 0.8% capacitor added across the capacitors on the given plates."""
+    networks = NETWORK.findall(text)
+    if len(networks) != 1:
+        raise BenchError(f"netlist has {len(networks)} avemdac_capnet subcircuits, expected one")
+    network = networks[0]
+    words = {word.lower() for line in network.splitlines()
+             if line.strip() and not line.lstrip().startswith("*") for word in line.split()}
+    lines = []
+    for plate in plates:
+        summing = SUMMING[plate]
+        if plate not in words or summing.lower() not in words:
+            raise BenchError(f"avemdac_capnet has no net {plate} or {summing} for the added capacitor")
+        lines.append(f"XCpart_{plate} {summing} {plate} cap_cmim w={EXTRA_SIDE} l={EXTRA_SIDE} mm_ok=1")
+    body, _, ends = network.rpartition("\n")
+    return text.replace(network, "\n".join([body] + lines + [ends]))
 
 
 def law_readings(conversions, name, header):
@@ -297,16 +308,16 @@ def trim_part(conversions, header, corner, prefix=""):
 
 
 def trim_parts(folder, netlist, header, corner):
-    """Each skewed part trimmed at tt and held at the run's corner; returns their repeats."""
+    """Each part trimmed at tt and held at the run's corner; returns their repeats."""
     text = netlist.read_text()
     verdicts = []
     repeats = 0
-    for name, ratio in PARTS:
+    for name, plates in PARTS:
         part_folder = folder / name
         part_folder.mkdir(exist_ok=True)
-        part_netlist = part_folder / "cells.spice"
-        part_netlist.write_text(skewed_netlist(text, ratio))
-        conversions = Conversions(part_folder, part_netlist)
+        copy = part_folder / "cells.spice"
+        copy.write_text(part_netlist(text, plates))
+        conversions = Conversions(part_folder, copy)
         try:
             verdicts.append(trim_part(conversions, header, corner, prefix=f"{name}_"))
         finally:
@@ -316,10 +327,12 @@ def trim_parts(folder, netlist, header, corner):
 
 
 def corner_spans(conversions, header):
-    """Trim range of the design at the run's own corner."""
+    """Trim range of the design at the run's own corner, against code 32 and against a gain of two."""
     _, gains = law_readings(conversions, "span", header)
     for end, span in spans(gains).items():
         print(f"span_code_{end}_pct = {span:.5f}")
+    for end in (0, trim.CODE_MAX):
+        print(f"gain_code_{end}_pct = {trim.gain_error_pct(gains[end]):.5f}")
 
 
 def main(mode="part"):

@@ -248,32 +248,55 @@ def test_bench_prints_its_repeats_and_fails_when_a_simulation_fails(monkeypatch,
     assert printed(capsys.readouterr().out) == {"repeats": 1}
 
 
-NETLIST = """.subckt avemdac_capnet VDD VSS INP INN XP XN
-XCsp XP bsp cap_cmim w=18.2u l=18.2u mm_ok=1
-XCfp XP bfp cap_cmim w=18.2u l=17.816u mm_ok=1
-XCsn XN bsn cap_cmim w=18.2u l=18.2u
-XCfn XN bfn cap_cmim w=18.2u l=17.816u mm_ok=1
+NETLIST = """.subckt avemdac_amp VDD VSS XP XN
+XM1 OUTP XP TAIL VDD sg13_lv_pmos w=6u l=0.3u
+.ends avemdac_amp
+.subckt avemdac_capnet VDD VSS INP INN XP XN
+XCsp_0 XP bsp cap_cmim w=9.07u l=9.07u mm_ok=1
+XCfp_0 XP bfp cap_cmim w=9.07u l=8.4u mm_ok=1
+XCsn_0 XN bsn cap_cmim w=9.07u l=9.07u
+XCfn_0 XN bfn cap_cmim w=9.07u l=8.4u mm_ok=1
 .ends avemdac_capnet
+.subckt avemdac_bias VDD VSS
+.ends avemdac_bias
 """
 
 
-def test_skewed_netlist_draws_both_sampling_capacitors_longer_and_nothing_else():
-    longer = trim_bench.skewed_netlist(NETLIST, 1.008).splitlines()
-    assert longer[1] == "XCsp XP bsp cap_cmim w=18.2u l=18.3456u mm_ok=1"
-    assert longer[3] == "XCsn XN bsn cap_cmim w=18.2u l=18.3456u"
-    assert [longer[2], longer[4]] == [NETLIST.splitlines()[2], NETLIST.splitlines()[4]]
-    shorter = trim_bench.skewed_netlist(NETLIST, 0.992).splitlines()
-    assert shorter[1] == "XCsp XP bsp cap_cmim w=18.2u l=18.0544u mm_ok=1"
+def test_long_part_adds_a_capacitor_across_each_sampling_capacitor_and_nothing_else():
+    lines = trim_bench.part_netlist(NETLIST, ("bsp", "bsn")).splitlines()
+    original = NETLIST.splitlines()
+    ends = original.index(".ends avemdac_capnet")
+    assert lines[:ends] == original[:ends]
+    assert lines[ends:ends + 2] == [
+        "XCpart_bsp XP bsp cap_cmim w=1.58u l=1.58u mm_ok=1",
+        "XCpart_bsn XN bsn cap_cmim w=1.58u l=1.58u mm_ok=1",
+    ]
+    assert lines[ends + 2:] == original[ends:]
+
+
+def test_short_part_adds_it_across_each_feedback_capacitor():
+    lines = trim_bench.part_netlist(NETLIST, ("bfp", "bfn")).splitlines()
+    assert "XCpart_bfp XP bfp cap_cmim w=1.58u l=1.58u mm_ok=1" in lines
+    assert "XCpart_bfn XN bfn cap_cmim w=1.58u l=1.58u mm_ok=1" in lines
+    assert not any("bsp" in line or "bsn" in line for line in lines if line.startswith("XCpart"))
+
+
+def test_added_capacitor_of_0_8_percent_of_cs():
+    side = float(trim_bench.EXTRA_SIDE.rstrip("u"))
+    added = 1.5 * side * side + 0.04 * 4 * side
+    assert added / 499.77 == pytest.approx(0.008, abs=0.0001)
 
 
 @pytest.mark.parametrize("text", [
-    NETLIST.replace("XCsn XN bsn cap_cmim w=18.2u l=18.2u\n", ""),
-    NETLIST.replace("XCsp XP bsp cap_cmim w=18.2u l=18.2u", "XCsp XP bsp cap_cmim w=18.2u l=18.2"),
+    NETLIST.replace(" bsn ", " bottom_n "),
+    NETLIST.replace("XN bsn", "XN_ bsn").replace("INN XP XN", "INN XP XN_").replace("XN bfn", "XN_ bfn"),
+    NETLIST.replace(".subckt avemdac_capnet", ".subckt avemdac_network"),
+    NETLIST + NETLIST,
     "",
 ])
-def test_skewed_netlist_without_both_sampling_capacitors_fails(text):
-    with pytest.raises(BenchError, match="sampling capacitor lines"):
-        trim_bench.skewed_netlist(text, 1.008)
+def test_part_netlist_without_its_named_nets_fails(text):
+    with pytest.raises(BenchError, match="avemdac_capnet"):
+        trim_bench.part_netlist(text, ("bsp", "bsn"))
 
 
 def test_corner_spans_are_read_at_the_run_corner(capsys):
@@ -287,6 +310,19 @@ def test_corner_spans_are_read_at_the_run_corner(capsys):
     assert figures["span_code_63_pct"] == pytest.approx(
         (stage.gain(63) / stage.gain(32) - 1) * 100, abs=1e-5)
     assert figures["span_code_0_pct"] > 0 > figures["span_code_63_pct"]
+    assert figures["gain_code_0_pct"] == pytest.approx((stage.gain(0) / 2 - 1) * 100, abs=1e-5)
+    assert figures["gain_code_63_pct"] == pytest.approx((stage.gain(63) / 2 - 1) * 100, abs=1e-5)
+
+
+def test_gains_against_two_follow_a_shift_of_code_32(capsys):
+    stage = SyntheticStage(ratio=0.99)
+    trim_bench.corner_spans(stage, SLOW_COLD)
+    figures = printed(capsys.readouterr().out)
+    # code 32 at -0.5%: the span from code 32 still looks whole, the gain at code 0 does not
+    assert figures["span_code_0_pct"] > 0.97
+    assert figures["gain_code_0_pct"] == pytest.approx(0.568, abs=0.001)
+    assert figures["gain_code_63_pct"] == pytest.approx(-1.493, abs=0.001)
+    assert figures["gain_code_0_pct"] < 0.97
 
 
 def test_a_dead_trim_prints_no_span_and_fails_its_verification(capsys):
@@ -302,17 +338,21 @@ def test_parts_are_trimmed_from_their_own_netlists(monkeypatch, tmp_path, capsys
     netlist.write_text(NETLIST)
 
     def stage_of(folder, path):
-        length = float(path.read_text().split("XCsp XP bsp cap_cmim w=18.2u l=")[1].split("u")[0])
-        return SyntheticStage(ratio=length / 18.2)
+        text = path.read_text()
+        if "XCpart_bsp XP bsp" in text and "XCpart_bsn XN bsn" in text:
+            return SyntheticStage(ratio=1.008)
+        if "XCpart_bfp XP bfp" in text and "XCpart_bfn XN bfn" in text:
+            return SyntheticStage(ratio=1 / 1.008)
+        raise AssertionError(f"no added capacitor in {path}")
 
     monkeypatch.setattr(trim_bench, "Conversions", stage_of)
     repeats = trim_bench.trim_parts(tmp_path, netlist, SLOW_COLD, "slow_cold")
     figures = printed(capsys.readouterr().out)
     assert repeats == 0
     assert (tmp_path / "long" / "cells.spice").exists() and (tmp_path / "short" / "cells.spice").exists()
-    # Cs 0.8% long puts the stage 0.4% high, which a higher code brings down
+    # 0.8% more Cs puts the stage 0.4% high, which a higher code brings down
     assert figures["long_untrimmed_pct"] == pytest.approx(0.4, abs=1e-4)
-    assert figures["short_untrimmed_pct"] == pytest.approx(-0.4, abs=1e-4)
+    assert figures["short_untrimmed_pct"] == pytest.approx(-0.397, abs=1e-3)
     assert figures["long_code"] > 32 > figures["short_code"]
     assert abs(figures["long_gain_error_pct"]) < 0.02 and abs(figures["short_gain_error_pct"]) < 0.02
     assert figures["verify_passed"] == 1
