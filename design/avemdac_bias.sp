@@ -2,7 +2,7 @@
 
 .subckt avemdac_bias VDD VSS IBIAS VBP VBPC VBN VBNC VCMX
 
-* Every replica is four fingers of the OTA device that it sets (2.5 uA a finger), so
+* Every replica is made of fingers of the OTA device that it sets (2.5 uA a finger), so
 * each gate voltage tracks that device across corners. The PMOS cascode sources sit
 * the drop across XRptop below VDD.
 
@@ -27,8 +27,8 @@ XMpcas VBP VBPC PSTACK VDD sg13_lv_pmos w=8u l=0.5u ng=4 $ PMOS cascode replica;
 * currents for the NMOS side
 XMpsrcc NCFEED VBP VDD VDD sg13_lv_pmos w=20u l=1u ng=4 $ PMOS source replica, 10 uA
 XMpcasc VBNC VBPC NCFEED VDD sg13_lv_pmos w=8u l=0.5u ng=4 $ PMOS cascode replica; L from the device sweep
-XMpsrcn NSFEED VBP VDD VDD sg13_lv_pmos w=20u l=1u ng=4 $ PMOS source replica, 10 uA
-XMpcasn VBN VBPC NSFEED VDD sg13_lv_pmos w=8u l=0.5u ng=4 $ PMOS cascode replica; L from the device sweep
+XMpsrcn NSFEED VBP VDD VDD sg13_lv_pmos w=80u l=1u ng=16 $ PMOS source replica, 40 uA, see XMnsink
+XMpcasn VBN VBPC NSFEED VDD sg13_lv_pmos w=32u l=0.5u ng=16 $ PMOS cascode replica, 40 uA; L from the device sweep
 
 * NMOS cascode gate
 * A narrow diode at the cascode's length puts VBNC one cascode VGS above a folding
@@ -38,8 +38,12 @@ XMpcasn VBN VBPC NSFEED VDD sg13_lv_pmos w=8u l=0.5u ng=4 $ PMOS cascode replica
 XMncdiode VBNC VBNC VSS VSS sg13_lv_nmos w=0.8u l=1u $ 7.5 times the cascode's current density; W from a sweep of 0.6 to 1.5 um
 
 * NMOS sink gate, self-biased through its cascode
-XMncas VBN VBNC NSTACK VSS sg13_lv_nmos w=6u l=1u ng=4 $ NMOS cascode replica; L from the device sweep
-XMnsink NSTACK VBN VSS VSS sg13_lv_nmos w=6u l=1u ng=4 $ NMOS sink replica, 10 uA
+* The CMFB refreshes its control node to VBN, so a mismatch between this replica and
+* the OTA's sinks moves the output common mode in P2 several times over. Sixteen
+* fingers instead of four took the spread over eight seeds at tt from -6.2 to +10.1 mV
+* down to -4.2 to +8.6 mV, for 36 uW.
+XMncas VBN VBNC NSTACK VSS sg13_lv_nmos w=24u l=1u ng=16 $ NMOS cascode replica, 40 uA; L from the device sweep
+XMnsink NSTACK VBN VSS VSS sg13_lv_nmos w=24u l=1u ng=16 $ NMOS sink replica, 40 uA
 
 * summing-node level, a quarter of VDD
 * 20 uA through the divider gives 11 kohm, which the 2 pF recharges from in well
