@@ -47,7 +47,7 @@ steps:
 # so a bench rebuilds them only after a layout script or a schematic changed.
 .PHONY: layout layout-png extracted
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
-DRAWN := avemdac_amp
+DRAWN := avemdac_amp avemdac_capnet
 AMP_SCHEMATIC := design/avemdac_amp.sp design/avemdac_ota.sp design/avemdac_booster_n.sp \
   design/avemdac_booster_p.sp design/avemdac_cmfb.sp
 
@@ -66,9 +66,15 @@ build/extracted/%_merged.spice: build/gds/%.gds design/%.sp layout/extract.toml 
 
 build/extracted/avemdac_amp_merged.spice: $(AMP_SCHEMATIC)
 
-# generates doc/avemdac_amp.png from the layout
-layout-png: build/gds/avemdac_amp.gds
+# the capacitor network's script reads its sizes from the schematic
+build/gds/avemdac_capnet.gds build/extracted/avemdac_capnet_merged.spice: design/avemdac_capnet.sp
+
+# generates doc/avemdac_amp.png and doc/avemdac_capnet.png from the layouts
+layout-png: build/gds/avemdac_amp.gds doc/avemdac_capnet.png
 	$(KLAYOUT) -r layout/avemdac_amp_png.py
+
+doc/avemdac_capnet.png: build/gds/avemdac_capnet.gds layout/avemdac_capnet_png.py
+	$(KLAYOUT) -r layout/avemdac_capnet_png.py
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

@@ -7,23 +7,34 @@
 + TZ0 TZ1 TZ2 TZ3 TZ4 TZ5 TZB0 TZB1 TZB2 TZB3 TZB4 TZB5
 
 * Capacitor arithmetic (cap_cmim is 1.5 fF/um2 plus 0.04 fF/um of edge)
-*   Cs    18.2 x 18.2 um   = 496.86 + 2.91 = 499.77 fF
+*   Cs    4 units of 9.075 x 9.075 um = 4 x (123.53 + 1.45) = 499.94 fF
+*   Cf    3 such units and one of 9.075 x 8.295 um = 374.96 + 112.92 + 1.39 = 489.26 fF
 *   Cu    1.58 x 1.58 um   = 3.745 + 0.253 = 3.997 fF, 63 of them = 251.8 fF
 *   Cp,T  about 10 fF (routing over the 63 top plates, Cc bottom plate, reset drain)
-*   Code 32 adds 32 d of feedback. Cf, drawn 18.2 x 17.816 um = 486.4 + 2.88 = 489.3 fF,
+*   Cs and Cf are drawn as equal units in a common-centroid array, and the short Cf unit
+*   carries the length adjustment. Code 32 adds 32 d of feedback, and Cf at 489.3 fF
 *   puts code 32 at a gain of two for the d below.
 *   The gain 1 + Cs / (Cf + code d) falls by less each code as the code rises, so with
 *   that d code 63 would reach only -0.95% from code 32. Cc is sized for -1.0% at code 63,
 *   which stays beyond -0.97% for a Cp,T up to 8 fF above the estimate.
 *   d = Cc Cu / (Cc + 63 Cu + Cp,T) with Cc 3.9 x 3.9 um = 22.82 + 0.62 = 23.44 fF
 *   gives d = 23.44 * 3.997 / (23.44 + 251.8 + 10) = 0.3284 fF.
-*   With Cf drawn 17.835 um long, the stage read 2.0203, 1.9989 and 1.9790 at codes 0, 32
-*   and 63 at tt, that is +1.07% and -0.99% from code 32, so Cf was shortened by the
-*   0.05% that code 32 sat below two.
+*   The first extraction of the drawn network gives T 36 fF of wiring, 19 fF of it to the
+*   trim bottom plates (0.3 fF a unit) and 17 fF to other nets, mostly VSS.
+*   Cc stays one device, since six trim units would give 23.98 fF and move d by 2%.
+*   With Cf drawn as one 18.2 x 17.835 um device, the stage read 2.0203, 1.9989 and
+*   1.9790 at codes 0, 32 and 63 at tt, that is +1.07% and -0.99% from code 32, so Cf was
+*   shortened by the 0.05% that code 32 sat below two.
 
 * P side capacitors
-XCsp XP bsp cap_cmim w=18.2u l=18.2u mm_ok=1
-XCfp XP bfp cap_cmim w=18.2u l=17.816u mm_ok=1
+XCsp_0 XP bsp cap_cmim w=9.075u l=9.075u mm_ok=1 $ one of four equal units of the common-centroid array
+XCsp_1 XP bsp cap_cmim w=9.075u l=9.075u mm_ok=1 $ as XCsp_0
+XCsp_2 XP bsp cap_cmim w=9.075u l=9.075u mm_ok=1 $ as XCsp_0
+XCsp_3 XP bsp cap_cmim w=9.075u l=9.075u mm_ok=1 $ as XCsp_0
+XCfp_0 XP bfp cap_cmim w=9.075u l=9.075u mm_ok=1 $ as XCsp_0
+XCfp_1 XP bfp cap_cmim w=9.075u l=9.075u mm_ok=1 $ as XCsp_0
+XCfp_2 XP bfp cap_cmim w=9.075u l=9.075u mm_ok=1 $ as XCsp_0
+XCfp_3 XP bfp cap_cmim w=9.075u l=8.295u mm_ok=1 $ the length adjustment unit, at the array's centre
 XCcp XP tp cap_cmim w=3.9u l=3.9u mm_ok=1 $ sets d = 0.3284 fF, code 63 at -1.0% from code 32
 
 * P side input switches
@@ -165,21 +176,15 @@ XCup5_29 tp tbp5 cap_cmim w=1.58u l=1.58u mm_ok=1
 XCup5_30 tp tbp5 cap_cmim w=1.58u l=1.58u mm_ok=1
 XCup5_31 tp tbp5 cap_cmim w=1.58u l=1.58u mm_ok=1
 
-* P side parasitics
-Cbsp bsp VSS 4f $ wire estimate
-Cbfp bfp VSS 4f $ wire estimate
-Cxp XP VSS 90f $ wire estimate
-Ctp tp VSS 9f $ wire estimate
-Ctbp0 tbp0 VSS 0.6f $ wire estimate
-Ctbp1 tbp1 VSS 0.7f $ wire estimate
-Ctbp2 tbp2 VSS 0.9f $ wire estimate
-Ctbp3 tbp3 VSS 1.3f $ wire estimate
-Ctbp4 tbp4 VSS 2.1f $ wire estimate
-Ctbp5 tbp5 VSS 3.7f $ wire estimate
-
 * N side capacitors
-XCsn XN bsn cap_cmim w=18.2u l=18.2u mm_ok=1
-XCfn XN bfn cap_cmim w=18.2u l=17.816u mm_ok=1
+XCsn_0 XN bsn cap_cmim w=9.075u l=9.075u mm_ok=1 $ as XCsp_0
+XCsn_1 XN bsn cap_cmim w=9.075u l=9.075u mm_ok=1 $ as XCsp_0
+XCsn_2 XN bsn cap_cmim w=9.075u l=9.075u mm_ok=1 $ as XCsp_0
+XCsn_3 XN bsn cap_cmim w=9.075u l=9.075u mm_ok=1 $ as XCsp_0
+XCfn_0 XN bfn cap_cmim w=9.075u l=9.075u mm_ok=1 $ as XCsp_0
+XCfn_1 XN bfn cap_cmim w=9.075u l=9.075u mm_ok=1 $ as XCsp_0
+XCfn_2 XN bfn cap_cmim w=9.075u l=9.075u mm_ok=1 $ as XCsp_0
+XCfn_3 XN bfn cap_cmim w=9.075u l=8.295u mm_ok=1 $ as XCfp_3
 XCcn XN tn cap_cmim w=3.9u l=3.9u mm_ok=1 $ as XCcp
 
 * N side input switches
@@ -320,18 +325,6 @@ XCun5_28 tn tbn5 cap_cmim w=1.58u l=1.58u mm_ok=1
 XCun5_29 tn tbn5 cap_cmim w=1.58u l=1.58u mm_ok=1
 XCun5_30 tn tbn5 cap_cmim w=1.58u l=1.58u mm_ok=1
 XCun5_31 tn tbn5 cap_cmim w=1.58u l=1.58u mm_ok=1
-
-* N side parasitics
-Cbsn bsn VSS 4f $ wire estimate
-Cbfn bfn VSS 4f $ wire estimate
-Cxn XN VSS 90f $ wire estimate
-Ctn tn VSS 9f $ wire estimate
-Ctbn0 tbn0 VSS 0.6f $ wire estimate
-Ctbn1 tbn1 VSS 0.7f $ wire estimate
-Ctbn2 tbn2 VSS 0.9f $ wire estimate
-Ctbn3 tbn3 VSS 1.3f $ wire estimate
-Ctbn4 tbn4 VSS 2.1f $ wire estimate
-Ctbn5 tbn5 VSS 3.7f $ wire estimate
 
 * output reset
 * L 0.5 um for the same reason as the input switches; it only equalises the outputs in P1
