@@ -8,23 +8,21 @@
 
 * Capacitor arithmetic (cap_cmim is 1.5 fF/um2 plus 0.04 fF/um of edge)
 *   Cs    4 units of 9.075 x 9.075 um = 4 x (123.53 + 1.45) = 499.94 fF
-*   Cf    3 such units and one of 9.075 x 8.295 um = 374.96 + 112.92 + 1.39 = 489.26 fF
-*   Cu    1.58 x 1.58 um   = 3.745 + 0.253 = 3.997 fF, 63 of them = 251.8 fF
-*   Cp,T  about 10 fF (routing over the 63 top plates, Cc bottom plate, reset drain)
+*   Cf    3 such units and one of 9.075 x 8.22 um = 374.94 + 111.89 + 1.38 = 488.21 fF
+*   Cu    1.58 x 1.58 um = 3.745 + 0.253 = 3.997 fF, 63 of them = 251.8 fF
+*   Cc    3.98 x 3.98 um = 23.76 + 0.64 = 24.40 fF
 *   Cs and Cf are drawn as equal units in a common-centroid array, and the short Cf unit
-*   carries the length adjustment. Code 32 adds 32 d of feedback, and Cf at 489.3 fF
-*   puts code 32 at a gain of two for the d below.
-*   The gain 1 + Cs / (Cf + code d) falls by less each code as the code rises, so with
-*   that d code 63 would reach only -0.95% from code 32. Cc is sized for -1.0% at code 63,
-*   which stays beyond -0.97% for a Cp,T up to 8 fF above the estimate.
-*   d = Cc Cu / (Cc + 63 Cu + Cp,T) with Cc 3.9 x 3.9 um = 22.82 + 0.62 = 23.44 fF
-*   gives d = 23.44 * 3.997 / (23.44 + 251.8 + 10) = 0.3284 fF.
-*   The first extraction of the drawn network gives T 36 fF of wiring, 19 fF of it to the
-*   trim bottom plates (0.3 fF a unit) and 17 fF to other nets, mostly VSS.
-*   Cc stays one device, since six trim units would give 23.98 fF and move d by 2%.
-*   With Cf drawn as one 18.2 x 17.835 um device, the stage read 2.0203, 1.9989 and
-*   1.9790 at codes 0, 32 and 63 at tt, that is +1.07% and -0.99% from code 32, so Cf was
-*   shortened by the 0.05% that code 32 sat below two.
+*   carries the length adjustment. Code 32 adds 32 d of feedback.
+*   d = Cc Cu / (Cc + 63 Cu + Cp,T). The drawn network gives T 36 fF of wiring, 19 fF
+*   of it to the trim bottom plates (0.3 fF a unit) and 17 fF mostly to VSS, so
+*   d = 24.40 * 3.997 / (24.40 + 251.8 + 36) = 0.312 fF.
+*   The gain 1 + Cs / (Cf + code d) falls by less each code as the code rises, so code 63
+*   is the tighter end. Cc stays one device, since six trim units would give 23.98 fF.
+*   With Cc 3.9 um and Cf's short unit 8.295 um long, the extracted stage read +1.07% and
+*   -0.99% from code 32 at every corner, and code 32 sat 0.05 to 0.08% below two, which
+*   left code 0 at +0.99% and code 63 at -0.99% against two. Cc was widened for 3.6%
+*   more step and Cf shortened by 1.0 fF, 0.6 fF to bring code 32 to two and 0.4 fF for
+*   the 32 larger steps.
 
 * P side capacitors
 XCsp_0 XP bsp cap_cmim w=9.075u l=9.075u mm_ok=1 $ one of four equal units of the common-centroid array
@@ -34,8 +32,8 @@ XCsp_3 XP bsp cap_cmim w=9.075u l=9.075u mm_ok=1 $ as XCsp_0
 XCfp_0 XP bfp cap_cmim w=9.075u l=9.075u mm_ok=1 $ as XCsp_0
 XCfp_1 XP bfp cap_cmim w=9.075u l=9.075u mm_ok=1 $ as XCsp_0
 XCfp_2 XP bfp cap_cmim w=9.075u l=9.075u mm_ok=1 $ as XCsp_0
-XCfp_3 XP bfp cap_cmim w=9.075u l=8.295u mm_ok=1 $ the length adjustment unit, at the array's centre
-XCcp XP tp cap_cmim w=3.9u l=3.9u mm_ok=1 $ sets d = 0.3284 fF, code 63 at -1.0% from code 32
+XCfp_3 XP bfp cap_cmim w=9.075u l=8.22u mm_ok=1 $ the length adjustment unit, at the array's centre
+XCcp XP tp cap_cmim w=3.98u l=3.98u mm_ok=1 $ sets d = 0.312 fF, both ends of the code beyond 1.0% from a gain of two
 
 * P side input switches
 * At slow_cold both devices are within about 0.1 V of threshold from 0.55 to 0.65 V,
@@ -184,8 +182,8 @@ XCsn_3 XN bsn cap_cmim w=9.075u l=9.075u mm_ok=1 $ as XCsp_0
 XCfn_0 XN bfn cap_cmim w=9.075u l=9.075u mm_ok=1 $ as XCsp_0
 XCfn_1 XN bfn cap_cmim w=9.075u l=9.075u mm_ok=1 $ as XCsp_0
 XCfn_2 XN bfn cap_cmim w=9.075u l=9.075u mm_ok=1 $ as XCsp_0
-XCfn_3 XN bfn cap_cmim w=9.075u l=8.295u mm_ok=1 $ as XCfp_3
-XCcn XN tn cap_cmim w=3.9u l=3.9u mm_ok=1 $ as XCcp
+XCfn_3 XN bfn cap_cmim w=9.075u l=8.22u mm_ok=1 $ as XCfp_3
+XCcn XN tn cap_cmim w=3.98u l=3.98u mm_ok=1 $ as XCcp
 
 * N side input switches
 * At slow_cold both devices are within about 0.1 V of threshold from 0.55 to 0.65 V,
