@@ -6,22 +6,30 @@ vdd vdd 0 dc {vdd} sin({vdd} 10m 1meg)
 Vin vin 0 0.25
 
 * print and largest step, chosen against a 0.1 ns run
-.param tstep=0.5n
+* With the drawn network, 0.5 ns read 0.78 dB low at slow_cold and 0.25 ns 0.09 dB.
+.param tstep=0.25n
 .csparam tstep={tstep}
+
+* KLU ran the bench 19 to 22% faster, the rejection within 0.001 dB
+.option klu
 .csparam supply_nominal={vdd}
 
 .control
 set num_threads=1
 save v(ltp) v(lbp) v(ltn) v(lbn) v(vdd)
-tran $&tstep 4400n
+tran $&tstep 4200n
 
 * the residue is frozen from the fall of P2E (97 ns); the supply is read there
 * and the held residue just after it
 * Each is echoed less its nominal value, because echo keeps six digits, and six
 * digits of the whole 0.1 V residue are a 1 uV step on a disturbance of 25 uVpp.
 let held = v(ltp) - v(lbp) - v(ltn) + v(lbn)
-let conversion = 4
-while conversion < 44
+
+* two warm-up conversions, then the 40 held residues
+* A record from conversion 2 gave the rejection of one from conversion 4 within
+* 0.03 dB at tt and slow_cold, at 0.5 ns and at 0.1 ns.
+let conversion = 2
+while conversion < 42
   let t_hold = conversion * 100n + 97.5n
   let t_sample = conversion * 100n + 97n
   meas tran residue find held at=$&t_hold

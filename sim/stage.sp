@@ -15,6 +15,9 @@ vdd vdd 0 {vdd}
 .param tstep=1n
 .csparam tstep={tstep}
 
+* KLU gave every printed figure the same at all three corners, 52 CPU s against 54 s at tt
+.option klu
+
 * four warm-up conversions, then the eight levels, alternating in sign
 Vin vin 0 pwl(0 0.39
 + 100.1n 0.39  100.2n -0.39  200.1n -0.39  200.2n 0.15  300.1n 0.15  300.2n -0.15
