@@ -18,12 +18,13 @@ Rsoutp soutp vcm 1g noisy=0
 Rsoutn soutn vcm 1g noisy=0
 
 * charge sampled on Cs and Cf, as a differential voltage across their sum
-* Each is read inside cap_cmim, behind its 55 mohm plate resistor, whose own noise
-* would otherwise add a flat tail up to 100 GHz. The trim units add about 1% through
-* Cc and are left out.
-.param cs=499.77f cf=489.8f
-Bsampled sampled 0 v = (cs * v(xsample.bsp, xsample.xcsp.1) + cf * v(xsample.bfp, xsample.xcfp.1)
-+ - cs * v(xsample.bsn, xsample.xcsn.1) - cf * v(xsample.bfn, xsample.xcfn.1)) / (cs + cf)
+* It is read across the capacitors' terminals, because the drawn network's MIM units
+* have no names to reach inside. Each capacitor's 14 mohm of plate resistance then adds
+* a flat 4kTR, about 5 uV rms up to 100 GHz, which raises the figure by under 0.2 uV.
+* The trim units add about 1% through Cc and are left out.
+.param cs=499.94f cf=488.21f
+Bsampled sampled 0 v = (cs * v(xsample.bsp, sxp) + cf * v(xsample.bfp, sxp)
++ - cs * v(xsample.bsn, sxn) - cf * v(xsample.bfn, sxn)) / (cs + cf)
 
 .control
 set num_threads=1
