@@ -36,14 +36,15 @@ XMshcmp RBOTP P2D CMOUT VSS sg13_lv_nmos w=0.15u l=1u $ CMOUT sits near VBN, so 
 XMshcmn RBOTN P2D CMOUT VSS sg13_lv_nmos w=0.15u l=1u $ as XMshcmp
 
 * DC anchor
-* Four devices in triode, gates on VDD, tie CMOUT to VBN through a few hundred kohm.
+* Four devices in triode, gates on VDD, tie CMOUT to VBN through a few Mohm.
 * Without a real DC path on CMOUT the stage's operating point did not converge at
-* slow_cold; a device barely on (several hundred Mohm) was not enough. The gates leak
-* into the channel with 1 V across the oxide, 13 nA at fast_hot for 10 um long devices,
-* and the half that enters CMOUT pulled the output common mode down by 7 mV.
-XManchor1 CMOUT VDD ANCHOR1 VSS sg13_lv_nmos w=0.15u l=2.5u $ a quarter of the gate area of 10 um devices, and of their leakage
-XManchor2 ANCHOR1 VDD ANCHOR2 VSS sg13_lv_nmos w=0.15u l=2.5u $ as XManchor1
-XManchor3 ANCHOR2 VDD ANCHOR3 VSS sg13_lv_nmos w=0.15u l=2.5u $ as XManchor1
-XManchor4 ANCHOR3 VDD VBN VSS sg13_lv_nmos w=0.15u l=2.5u $ as XManchor1
+* slow_cold. A stronger anchor pulls CMOUT back to VBN in every P1 and multiplies the
+* output common-mode error of a mismatched bias, and 2.5 um devices let it spread over
+* 12 mV across eight seeds. At 10 um the gates leak into the channel with 1 V across the
+* oxide, which holds the common mode about 6 mV low at fast_hot.
+XManchor1 CMOUT VDD ANCHOR1 VSS sg13_lv_nmos w=0.15u l=10u $ long for a weak anchor, see above
+XManchor2 ANCHOR1 VDD ANCHOR2 VSS sg13_lv_nmos w=0.15u l=10u $ as XManchor1
+XManchor3 ANCHOR2 VDD ANCHOR3 VSS sg13_lv_nmos w=0.15u l=10u $ as XManchor1
+XManchor4 ANCHOR3 VDD VBN VSS sg13_lv_nmos w=0.15u l=10u $ as XManchor1
 
 .ends avemdac_cmfb

@@ -7,7 +7,8 @@ fixed in the plan. A second and third reading of the plan and the first benches
 found R10 to R19, and a fourth, which read the first cut as built and ran it in a
 fixture written apart from the project's, found R20 to R25. A fifth read the
 drawn core, the model and the logic as built and found R26 to R30 and the
-stage's common mode in P2. This table keeps each case with its severity, the fix
+stage's common mode in P2, and a sixth read the trim rows, the mirrored core and
+the plan for power-down and the drawn network and found R31 to R34. This table keeps each case with its severity, the fix
 or the reason for none, and the run or test that covers it.
 
 Figures come from ``signoff sim signoff/avemdac.toml BENCH --corner CORNER`` of
@@ -315,4 +316,43 @@ signoff/pending.
        long (design note "Output common mode of the stage in P2").
      - ``stage`` (project row output_cm_p2, within 10 mV): +4.1, -2.3 and
        +3.4 mV at tt, slow_cold and fast_hot in the CI run of 01cc126.
-
+   * - R31
+     - A power-down figure read at VDD alone would miss about 12 uA: the bench
+       current, which a shunt keeps flowing, and the two comparator ladders
+       across the reference lines.
+     - medium
+     - The power-down figure is to be the sum of the currents into VDD, VREFP,
+       VREFN, VCM and IBIAS, with each ladder cut at one end while down.
+     - Open. It waits for the power-down mode, which is not built yet.
+   * - R32
+     - The parts that need the trim were made by editing the schematic's two
+       Cs lines, which a drawn network of equal units does not have.
+     - medium
+     - The bottom plates of Cs and Cf keep their names (bsp, bfp, bsn, bfn)
+       through extraction, and the trim bench adds a kit cap_cmim of 4.0 fF,
+       0.8% of Cs, across each Cs (long part) or each Cf (short part) in its
+       own copy of the netlist. The design is unchanged.
+     - ``trim_parts`` on the extracted network at every corner (rows
+       trim_long, trim_short, trim_parts_verified, trim_parts_repeats), and
+       tests of the added lines and of a netlist without the named nets.
+   * - R33
+     - The span rows read codes 0 and 63 against code 32, so a shift of code
+       32 by the drawn wiring was not gated.
+     - low to medium
+     - Project rows trim_gain_code_0 and trim_gain_code_63 read both ends
+       against a gain of two. On the first extraction of the network code 32
+       sat 0.05 to 0.08% below two and code 0 reached only +0.99%, so Cc was
+       widened to 3.98 um and Cf's short unit shortened by 1.0 fF.
+     - ``trim_span`` at every corner: code 0 at +1.096% to +1.126% and code
+       63 at -1.019% to -1.050% against two (``signoff sim`` of trim_span at
+       the three corners after the resize).
+   * - R34
+     - output_cm_p2 was judged at three corners and at no mismatch seed. At
+       the eight seeds at tt it spread over -6.2 to +10.1 mV, one seed past
+       the 10 mV bound.
+     - low
+     - The VBN replica chain of avemdac_bias has sixteen fingers at 40 uA
+       instead of four at 10 uA (design note "Output common mode in P2 under
+       mismatch").
+     - ``stage`` at the eight seeds at tt (project row
+       output_cm_p2_mismatch): -4.2 to +8.6 mV before the network was drawn.

@@ -79,10 +79,10 @@ SIZES = {
     "cm.shoutpn": ("pmos", 5, 0.5, 1),
     "cm.shcmp": ("nmos", 0.15, 1.0, 1),
     "cm.shcmn": ("nmos", 0.15, 1.0, 1),
-    "cm.anchor1": ("nmos", 0.15, 2.5, 1),
-    "cm.anchor2": ("nmos", 0.15, 2.5, 1),
-    "cm.anchor3": ("nmos", 0.15, 2.5, 1),
-    "cm.anchor4": ("nmos", 0.15, 2.5, 1),
+    "cm.anchor1": ("nmos", 0.15, 10.0, 1),
+    "cm.anchor2": ("nmos", 0.15, 10.0, 1),
+    "cm.anchor3": ("nmos", 0.15, 10.0, 1),
+    "cm.anchor4": ("nmos", 0.15, 10.0, 1),
 }
 
 # MIM capacitors (w = l in um)

@@ -29,10 +29,18 @@ signoff/avemdac.toml stage --corner tt --samples 8`) in a scratch copy.
 | anchor devices 10 um long | schematic | -4.2 to +8.7 mV |
 | VBN replica chain 16 fingers instead of 4 | schematic | -6.8 to +8.6 mV |
 | VBN replica chain 16 fingers instead of 4 | extracted | -4.2 to +8.6 mV |
+| the same, with the capacitor network extracted as well | extracted | -2.4 to +11.7 mV |
+| the same, and anchor devices 10 um long | extracted | -0.8 to +8.6 mV |
+
+The drawn network draws the seeds anew, because the mismatch of each device follows
+its place in the netlist, so its row came from the CI run of the network's first
+complete commit.
 
 ## Fix
 
 The VBN replica chain of avemdac_bias (XMpsrcn, XMpcasn, XMncas, XMnsink) has sixteen
-fingers at 40 uA instead of four at 10 uA, which costs 36 uW. The longer anchor helped
-as much, but it brings back the gate leakage that pulled the common mode down at
-fast_hot and would change the drawn core, so it was left as it is.
+fingers at 40 uA instead of four at 10 uA, which costs 36 uW, and the CMFB's four
+anchor devices are 10 um long instead of 2.5 um. The longer anchor brings back the
+gate leakage that pulls the common mode down at fast_hot, which now reads -6.0 mV
+there against +3.4 mV before (slow_cold -1.8 mV, tt +3.3 mV, stage bench on the
+extracted core and network).
