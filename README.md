@@ -25,95 +25,94 @@ speed of a single pole. The interstage gain is trimmed in production through a
                 (own ladder at VCM +- Vref/8)     (phase buffers, decode, drivers)
 ```
 
-The amplifier core avemdac_amp is drawn (layout/avemdac_amp.py) and passes the
-kit's DRC, LVS and a capacitance-only extraction. The control logic avemdac_ctrl
+The amplifier core avemdac_amp (layout/avemdac_amp.py) and the capacitor network
+avemdac_capnet (layout/avemdac_capnet.py) are drawn, and each passes the kit's DRC,
+LVS and a capacitance-only extraction. The comparators, the bias generator and the
+drivers are still schematics. The control logic avemdac_ctrl
 holds the trim code that the chip's loader writes after every reset, and a
 real-number model of the stage serves system simulation.
 
 ## Results
 
 Every figure below comes from the `signoff run` that .ci/run made of commit
-01cc126 in a clean clone, with ../shared beside it and an empty HOME. That run
-took 1791 s of wall time and 166 CPU minutes on eight cores, the five planted
-faults included. avemdac and avemdac_amp ended SIGNOFF PASS. avemdac_capnet ended
-SIGNOFF OPEN, with its one row in signoff/pending, because the capacitor network
-is not drawn yet. Of the summed run time of the models configuration's runs,
-psrr took 34% (eleven runs of 280 to 390 s), trim 32% (24 runs), tracking 9% and
-trim_parts 6%, and the planted faults took 204 s of wall time after them. In that
-run the three trim_parts runs were the last to start and ran alone for about
-200 s, so a later commit lists their rows ahead of the short benches. A second
-clean-clone CI run, of commit 757b6e2 with that order and with trim_verified and
-trim_repeats judged at every corner, gave the same figure in every row of the
-first run, ended with the same three verdicts, and took 1563 s of wall time and
-171 CPU minutes. psrr then took 37% of the summed run time and trim 29%. A third,
-of commit 0a738cc (comments and one helper of the trim bench), again gave the same
-figures and verdicts, in 1469 s of wall time and 159 CPU minutes. A 2-core
-machine was not tried.
+52f845b in a clean clone, with ../shared beside it and an empty HOME. That run
+took 1556 s of wall time and 180 CPU minutes on eight cores, the six planted
+faults included, which is over the aim of about 150 CPU minutes. avemdac,
+avemdac_amp and avemdac_capnet ended SIGNOFF PASS. Of the summed run time of the
+models configuration's runs, psrr took 35% and trim 24%, then tracking 9% and the
+stage bench 8%.
 
 Worst is the worst of tt, slow_cold (ss, 1.14 V, -40 C) and fast_hot (ff, 1.26 V,
-105 C), or of the eight mismatch seeds where the row has them. The next column
-gives the worst figure from the CI run of commit f0b9c78, with the core drawn
-before its halves were routed as mirror images and before the CMFB's switches
-were resized, and the one after it the last figure of the rows that are judged
-on the extracted core from the CI run of e935d56, when the core was still a
-schematic with wire estimates. Supply rejection thus stands at 65.8 dB worst and
-60.1 dB at the worst seed, against 60.8 and 57.7 dB on the schematic core and
-57.6 and 55.3 dB on the first drawn core.
+105 C), or of the eight mismatch seeds where the row has them. The column after
+Where gives the worst figure of the CI run of 01cc126, with the core extracted and
+the capacitor network still a schematic with wire estimates. Rows that were not
+run then are left empty there. "extracted core and network" means the transistor
+stage with avemdac_amp and avemdac_capnet extracted and the other blocks as
+schematics.
 
-| Row | Limit | tt | Worst | Where | Worst, first drawn core (f0b9c78) | Worst, schematic core (e935d56) | Source |
-|---|---|---|---|---|---|---|---|
-| function_tt | at most 5 mV | 0.2545 | 0.2545 | tt | 0.1507 |  | extracted core |
-| function | at most 5 mV | 0.2545 | 0.3102 | fast_hot | 0.2108 |  | extracted core |
-| startup | at most 5 mV | 0.2546 | 0.3093 | fast_hot | 0.1806 |  | extracted core |
-| power | at most 1.5 mW | 0.5857 | 0.5857 | tt | 0.5856 |  | extracted core |
-| settling | at most 0.5 mV | 0.0257 | 0.0371 | fast_hot | 0.0803 | 0.018 | extracted core |
-| gain_error | at least -0.1 and at most 0.1 % | -0.01372 to 0.01525 | 0.036 | slow_cold sample 5 | -0.03028 |  | extracted core |
-| gain_error_untrimmed (stretch) | printed % | -0.1477 to -0.01372 | -0.1477 | tt sample 5 | -0.09928 |  | extracted core |
-| dc_gain | at least 80 dB | 93.52 | 88.63 | fast_hot | 88.63 | 88.02 | extracted core |
-| pm_amplify | at least 60 deg | 85.31 | 83.61 | fast_hot | 83.38 | 83.36 | extracted core |
-| pm_booster_n | at least 60 deg | 63.09 | 61.85 | slow_cold | 62.31 | 63.15 | extracted core |
-| pm_booster_p | at least 60 deg | 67.91 | 65.95 | slow_cold | 65.39 | 65.84 | extracted core |
-| pm_amplify_cm | at least 60 deg | 87.42 | 86.06 | slow_cold | 87.74 | 87.79 | extracted core |
-| pm_booster_n_cm | at least 60 deg | 72.85 | 71.46 | slow_cold | 71.05 | 71.29 | extracted core |
-| pm_booster_p_cm | at least 60 deg | 77.84 | 76.08 | fast_hot | 76.13 | 77.18 | extracted core |
-| psrr | at least 50 dB | 70.45 | 65.77 | slow_cold | 57.6 | 60.82 | extracted core |
-| psrr_mismatch | at least 50 dB | 60.08 to 71.56 | 60.08 | tt sample 1 | 55.29 | 57.7 | extracted core |
-| noise | at most 200 uV | 185.2 | 185.2 | tt temp=105 | 185.3 |  | extracted core |
-| model_agreement | at most 1 mV | 0.0154 | 0.0154 | tt | 0.0328 |  | model against extracted core |
-| model_sndr (stretch) | at least 57 dB | 59.59 | 59.59 | tt | 59.68 |  | model |
-| logic_bench | at most 0 | 0 | 0 | tt | 0 |  | Icarus |
-| logic_reset | at most 0 | 0 | 0 | tt | 0 |  | Icarus |
-| flow_setup | at least 0 ns | 47.7 | 47.7 | slow and fast | 47.7 |  | OpenROAD flow |
-| flow_hold | at least 0 ns | 0.254 | 0.254 | slow and fast | 0.254 |  | OpenROAD flow |
-| flow_route | at most 0 | 0 | 0 | slow and fast | 0 |  | OpenROAD flow |
-| tracking_h3 | at most -70 dBc | -85.01 | -79.52 | slow_cold | -79.52 |  | schematic |
-| tracking_tau | at most 2 ns | 0.3897 | 0.5834 | slow_cold | 0.5834 |  | schematic |
-| tracking_spread | at most 0.2 ns | 0.05955 | 0.1359 | slow_cold | 0.1359 |  | schematic |
-| dc_gain_fullscale | at least 80 dB | 92.61 | 84.13 | fast_hot | 84.04 |  | extracted core |
-| trim_repeats | at most 0 | 0 to 0 | 0 | tt sample 1 | 0 |  | extracted core |
-| trim_verified | at least 1 | 1 to 1 | 1 | tt sample 1 |  |  | extracted core |
-| trim_span_code_0 | at least 0.97 % | 1.072 | 1.072 | tt |  |  | extracted core |
-| trim_span_code_63 | at most -0.97 % | -0.9948 | -0.9941 | slow_cold |  |  | extracted core |
-| trim_long | at least -0.1 and at most 0.1 % | 0.01467 | 0.03583 | slow_cold |  |  | extracted core |
-| trim_short | at least -0.1 and at most 0.1 % | 0.00527 | 0.02598 | slow_cold |  |  | extracted core |
-| trim_long_untrimmed (stretch) | printed % | 0.3101 | 0.3101 | tt |  |  | extracted core |
-| trim_short_untrimmed (stretch) | printed % | -0.4866 | -0.4866 | tt |  |  | extracted core |
-| trim_parts_verified | at least 1 | 1 | 1 | tt |  |  | extracted core |
-| trim_parts_repeats | at most 0 | 0 | 0 | tt |  |  | extracted core |
-| output_cm_p2 | at least -10 and at most 10 mV | 4.068 | 4.068 | tt |  |  | extracted core |
-| decisions | at most 0 | 0 | 0 | tt | 0 |  | extracted core |
-| drive_selections | at most 0 | 0 | 0 | tt |  |  | schematic |
+| Row | Limit | tt | Worst | Where | Worst, schematic network (01cc126) | Source |
+|---|---|---|---|---|---|---|
+| function_tt | at most 5 mV | 0.2518 | 0.2518 | tt | 0.2545 | extracted core and network |
+| function | at most 5 mV | 0.2518 | 0.2647 | fast_hot | 0.3102 | extracted core and network |
+| startup | at most 5 mV | 0.2518 | 0.2677 | fast_hot | 0.3093 | extracted core and network |
+| power | at most 1.5 mW | 0.6256 | 0.6256 | tt | 0.5857 | extracted core and network |
+| settling | at most 0.5 mV | 0.0431 | 0.0431 | tt | 0.0371 | extracted core and network |
+| gain_error | at least -0.1 and at most 0.1 % | -0.01287 to 0.00757 | -0.02408 | fast_hot sample 2 | 0.036 | extracted core and network |
+| gain_error_untrimmed (stretch) | printed % | -0.02626 to 0.02719 | 0.02719 | tt sample 5 | -0.1477 | extracted core and network |
+| dc_gain | at least 80 dB | 93.53 | 88.65 | fast_hot | 88.63 | extracted core and network |
+| pm_amplify | at least 60 deg | 85.37 | 83.57 | fast_hot | 83.61 | extracted core and network |
+| pm_booster_n | at least 60 deg | 62.96 | 61.76 | slow_cold | 61.85 | extracted core and network |
+| pm_booster_p | at least 60 deg | 67.89 | 65.93 | slow_cold | 65.95 | extracted core and network |
+| pm_amplify_cm | at least 60 deg | 87.59 | 86.71 | slow_cold | 86.06 | extracted core and network |
+| pm_booster_n_cm | at least 60 deg | 66.22 | 64.52 | slow_cold | 71.46 | extracted core and network |
+| pm_booster_p_cm | at least 60 deg | 76.74 | 74.61 | fast_hot | 76.08 | extracted core and network |
+| psrr | at least 50 dB | 65.02 | 61.22 | slow_cold | 65.77 | extracted core and network |
+| psrr_mismatch | at least 50 dB | 61.12 to 67.64 | 61.12 | tt sample 1 | 60.08 | extracted core and network |
+| noise | at most 200 uV | 179 | 179 | tt temp=105 | 185.2 | extracted core and network |
+| model_agreement | at most 1 mV | 0.0282 | 0.0282 | tt | 0.0154 | model against extracted core |
+| model_sndr (stretch) | at least 57 dB | 59.86 | 59.86 | tt | 59.59 | model |
+| logic_bench | at most 0 | 0 | 0 | tt | 0 | Icarus |
+| logic_reset | at most 0 | 0 | 0 | tt | 0 | Icarus |
+| flow_setup | at least 0 ns | 47.7 | 47.7 | slow and fast | 47.7 | OpenROAD flow |
+| flow_hold | at least 0 ns | 0.254 | 0.254 | slow and fast | 0.254 | OpenROAD flow |
+| flow_route | at most 0 | 0 | 0 | slow and fast | 0 | OpenROAD flow |
+| tracking_h3 | at most -70 dBc | -85 | -78.95 | slow_cold | -79.52 | extracted network |
+| tracking_tau | at most 2 ns | 0.3986 | 0.5946 | slow_cold | 0.5834 | extracted network |
+| tracking_spread | at most 0.2 ns | 0.05592 | 0.1341 | slow_cold | 0.1359 | extracted network |
+| trim_long | at least -0.1 and at most 0.1 % | 0.01331 | 0.02758 | slow_cold | 0.03583 | extracted core and network |
+| trim_short | at least -0.1 and at most 0.1 % | -3e-05 | 0.01766 | slow_cold | 0.02598 | extracted core and network |
+| trim_long_untrimmed (stretch) | printed % | 0.3864 | 0.3864 | tt | 0.3101 | extracted core and network |
+| trim_short_untrimmed (stretch) | printed % | -0.4036 | -0.4036 | tt | -0.4866 | extracted core and network |
+| trim_parts_verified | at least 1 | 1 | 1 | tt | 1 | extracted core and network |
+| trim_parts_repeats | at most 0 | 0 | 0 | tt | 0 | extracted core and network |
+| dc_gain_fullscale | at least 80 dB | 92.61 | 84.05 | fast_hot | 84.13 | extracted core and network |
+| trim_repeats | at most 0 | 0 to 0 | 0 | tt sample 1 | 0 | extracted core and network |
+| trim_verified | at least 1 | 1 to 1 | 1 | tt sample 1 | 1 | extracted core and network |
+| trim_span_code_0 | at least 0.97 % | 1.114 | 1.114 | tt | 1.072 | extracted core and network |
+| trim_span_code_63 | at most -0.97 % | -1.032 | -1.032 | tt | -0.9941 | extracted core and network |
+| trim_gain_code_0 | at least 0.97 % | 1.104 | 1.096 | fast_hot |  | extracted core and network |
+| trim_gain_code_63 | at most -0.97 % | -1.042 | -1.026 | slow_cold |  | extracted core and network |
+| output_cm_p2 | at least -10 and at most 10 mV | 3.28 | -5.99 | fast_hot | 4.068 | extracted core and network |
+| output_cm_p2_mismatch | at least -10 and at most 10 mV | -0.7942 to 8.628 | 8.628 | tt sample 2 |  | extracted core and network |
+| decisions | at most 0 | 0 | 0 | tt | 0 | extracted core and network |
+| drive_selections | at most 0 | 0 | 0 | tt | 0 | extracted network |
 
-In the run of 01cc126 trim_verified and trim_repeats were judged at tt alone. In
-the run of 757b6e2 they were judged at every corner, with verify_passed = 1 and
-repeats = 0 for all 24 runs.
+Two rows moved by more than a tenth of their margin. Supply rejection fell from
+65.8 to 61.2 dB at slow_cold with the network drawn and the CMFB's anchor made
+longer, and it was not traced to either change in this run. The common-mode margin
+of booster_n fell from 71.5 to 64.5 degrees at slow_cold. The output common mode at
+fast_hot moved from +3.4 to -6.0 mV because the longer anchor leaks more (design
+note "Output common mode in P2 under mismatch"). The gain before trim now lies
+within 0.03% of two at every seed, because the drawn network puts code 32 at a
+gain of two.
 
 The rows from tracking_h3 down are the project's own. Rows with mismatch seeds
-(gain_error, gain_error_untrimmed, psrr_mismatch, trim_repeats, trim_verified)
-give the range over the eight seeds in the tt column. signoff labels every figure of the models
-configuration "on the schematic", but each run's cells.spice carries the
-extraction of avemdac_amp, so every row whose bench holds the amplifier is
-judged on the extracted core with the other blocks from their schematics.
+(gain_error, gain_error_untrimmed, psrr_mismatch, trim_repeats, trim_verified,
+output_cm_p2_mismatch) give the range over the eight seeds in the tt column.
+signoff labels every figure of the models configuration "on the schematic", but
+each run's cells.spice carries the extractions of avemdac_amp and avemdac_capnet,
+so every row whose bench holds them is judged on both drawn blocks with the other
+blocks from their schematics.
 
 The extraction that the benches simulate is Magic's, with the fingers of each
 device merged back into one multi-finger instance by layout/merge_fingers.py.
@@ -137,31 +136,48 @@ through the edges (design note "Output common mode of the stage in P2").
 
 A dead trim fails the trim rows. Every seed must pass the tester's verifying
 conversion (trim_verified), the span at codes 0 and 63 is read at each corner
-(trim_span), and two copies of the netlist with Cs drawn 0.8% long and 0.8% short,
-written by the trim bench itself, are trimmed at 27 C typical and held at every
-corner (trim_long and trim_short). The design itself is unchanged by them. The
+(trim_span) against code 32 and against a gain of two, and two copies of the
+netlist, written by the trim bench itself with a kit capacitor of 0.8% of Cs added
+across each Cs (long part) or across each Cf (short part) on the named bottom-plate
+nets of the extracted network, are trimmed at 27 C typical and held at every corner
+(trim_long and trim_short). The design itself is unchanged by them. The
 drive bench applies the four (DH, DL) pairs, the bubble (1, 0) included, to
 avemdac_drive and avemdac_capnet alone and counts the DAC selections that differ
 from the code that avemdac_ctrl gives.
 
-### Drawn core
+### Drawn blocks
 
 | Figure | Value |
 |---|---|
 | avemdac_amp.area_um2 | 33792 um2 (110.1 um by 306.9 um) |
 | avemdac_amp.wiring_fF | 1319 fF of extracted wiring capacitance |
-| LVS | 81 devices and 29 ports match |
-| Largest gap between a P and an N net | 1.4 fF (tests/test_core_symmetry.py, 5% or 2 fF) |
+| avemdac_capnet.area_um2 | 42796 um2 (282.2 um by 151.7 um) |
+| avemdac_capnet.wiring_fF | 2804 fF of extracted wiring capacitance |
+| Summing nodes XP and XN | 22.0 fF each (the schematic's estimate was 90 fF) |
+| Trim nodes T | 36.0 fF each (estimate 10 fF) |
+| Bottom plates of Cs and Cf | 90.0 and 62.4 fF on each side (estimate 4 fF) |
+| Largest gap between a P and an N net of the core | 1.4 fF (tests/test_core_symmetry.py, 5% or 2 fF) |
 
-The two halves are routed as mirror images about the core's axis, and each bias
-line keeps a supply track between itself and the signal tracks. Before that the
-core measured 31625 um2 with 1108 fF of wiring, OUTP carried 87.7 fF against
-59.2 fF on OUTN, and OUTN alone coupled 10.8 fF to VBN. The figures come from the
-avemdac_amp configuration of the same CI run.
+The two halves of the core are routed as mirror images about its axis, and each
+bias line keeps a supply track between itself and the signal tracks. In the
+capacitor network each side's Cs and Cf are four equal units in a common-centroid
+array inside a ring of dummies, with Cf's shortened unit at a central position,
+and the 63 trim units of each side form their own array with every group placed
+point-symmetric about its centre. The two sides are mirror images, and the
+summing nodes leave the top edge between VSS shields. The node capacitances come
+from layout/wiring.py on Magic's extraction, and the areas and totals from the
+configurations of the same CI run.
+
+On the first extraction of the network code 32 sat 0.05 to 0.08% below a gain of
+two and code 0 reached only +0.99% against two, so Cc was widened from 3.9 to
+3.98 um and Cf's short unit shortened by 1.0 fF (capacitor arithmetic in
+design/avemdac_capnet.sp). The mean trim step is now about 0.034%.
 
 ![avemdac_amp layout](doc/avemdac_amp.png)
 
-doc/avemdac_amp.png is made by `make layout-png`.
+![avemdac_capnet layout](doc/avemdac_capnet.png)
+
+Both pictures are made by `make layout-png`.
 
 ### Other runs
 
@@ -169,7 +185,9 @@ doc/avemdac_amp.png is made by `make layout-png`.
 corner ranges, outside CI, and writes doc/crossings.md. `make steps` compares
 each transient bench at its step with a 0.1 ns run and writes
 doc/time-steps.md. The tables in both files name the commit they ran on. Neither was
-repeated after the core's halves were mirrored and the CMFB was resized.
+repeated after the core's halves were mirrored, the CMFB was resized or the
+network was drawn. The psrr bench's step was chosen again on the drawn network
+(design note "Supply-rejection step on the drawn capacitor network").
 
 ### Listed misses
 
@@ -231,6 +249,9 @@ here rather than in signoff/pending.
 | The output common mode in P2 rests on a balance of charge injection in the CMFB in which 0.75 fF of imbalance between the P2D and P1D wiring beside the refresh capacitors is worth about 13 mV. A change of the routing there must be followed by the stage bench at the three corners | stage, design note "Output common mode of the stage in P2" |
 | At slow_cold the amplify deck reaches its operating point only by source stepping, and needs itl1=1000 for it | stb, design note "Amplify deck without an operating point at slow_cold" |
 | pm_booster_n is 61.8 degrees at slow_cold, 1.8 degrees above its limit | stb |
+| Supply rejection fell from 65.8 to 61.2 dB at slow_cold between the CI runs of 01cc126 and 52f845b, which drew the network and lengthened the CMFB's anchor. Which change costs it was not run apart | psrr |
+| CI took 180 CPU minutes on eight cores, over the aim of about 150. psrr (35%) and trim (24%) are the largest shares, and a measured cut of the trim bench to two warm-up conversions (about 20% of its runs, every figure within 0.001%) is not taken yet, because its tests read the conversion numbers | .ci/run |
+| The trim step is about 0.034% on the drawn network, against the plan's 0.031%, because Cc was widened to keep both ends of the code beyond 1.0% from a gain of two | trim_span |
 | The unboosted gain is 43.1 to 45.6 dB over the three corners, short of the plan's 48 dB target, while the boosted gain meets 80 dB with 8.6 dB to spare | amp_ac |
 
 ## Use
@@ -241,9 +262,9 @@ here rather than in signoff/pending.
 `make test` is the test command, and CI (`.ci/run`) runs it and prints its wall
 and CPU time. It needs the `signoff` command, a tool that the project needs and
 that is installed on the project's machines. signoff simulates every bench at
-every corner, checks the drawn core's DRC, LVS and extraction, and judges each
-figure against the specification's limits in signoff/avemdac.limits.toml and
-signoff/avemdac_amp.limits.toml. Only its last line `SIGNOFF PASS` means signed
+every corner, checks the drawn blocks' DRC, LVS and extraction, and judges each
+figure against the specification's limits in signoff/avemdac.limits.toml,
+signoff/avemdac_amp.limits.toml and signoff/avemdac_capnet.limits.toml. Only its last line `SIGNOFF PASS` means signed
 off. `SIGNOFF OPEN` means that everything that failed is listed in
 signoff/pending, which `make test` prints.
 
@@ -251,9 +272,9 @@ Other targets:
 
 | Target | What it does |
 |---|---|
-| `make layout` | draws build/gds/avemdac_amp.gds (never committed) |
-| `make extracted` | Magic's extraction of the core and its merged netlist in build/extracted |
-| `make layout-png` | remakes doc/avemdac_amp.png |
+| `make layout` | draws build/gds/avemdac_amp.gds and build/gds/avemdac_capnet.gds (never committed) |
+| `make extracted` | Magic's extraction of both drawn blocks and their merged netlists in build/extracted, rebuilt only after a layout script or a schematic changed |
+| `make layout-png` | remakes doc/avemdac_amp.png and doc/avemdac_capnet.png |
 | `make crossings` | the crossing runs and doc/crossings.md |
 | `make steps` | the time-step comparison and doc/time-steps.md |
 | `make devices` | remakes doc/devices.md from the device sweep |
@@ -268,7 +289,7 @@ Other targets:
 | Folder | Contents |
 |---|---|
 | design/ | One subcircuit a block; avemdac.sp is the top level |
-| layout/ | The core's layout script, its picture, the extraction configuration and the finger merge |
+| layout/ | The layout scripts of the core and the capacitor network, their pictures, the extraction configuration and the finger merge |
 | sim/ | The fixture, the benches (plain ngspice decks) and the Python bench steps |
 | model/ | The real-number model of the stage and its Icarus testbenches |
 | rtl/, tb/ | avemdac_ctrl and its self-checking bench and reset test |
