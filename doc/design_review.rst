@@ -333,8 +333,9 @@ signoff/pending.
        0.8% of Cs, across each Cs (long part) or each Cf (short part) in its
        own copy of the netlist. The design is unchanged.
      - ``trim_parts`` on the extracted network at every corner (rows
-       trim_long, trim_short, trim_parts_verified, trim_parts_repeats), and
-       tests of the added lines and of a netlist without the named nets.
+       trim_long, trim_short, trim_parts_verified, trim_parts_repeats): held
+       within 0.028% in the CI run of 52f845b. Tests of the added lines and of
+       a netlist without the named nets.
    * - R33
      - The span rows read codes 0 and 63 against code 32, so a shift of code
        32 by the drawn wiring was not gated.
@@ -343,16 +344,18 @@ signoff/pending.
        against a gain of two. On the first extraction of the network code 32
        sat 0.05 to 0.08% below two and code 0 reached only +0.99%, so Cc was
        widened to 3.98 um and Cf's short unit shortened by 1.0 fF.
-     - ``trim_span`` at every corner: code 0 at +1.096% to +1.126% and code
-       63 at -1.019% to -1.050% against two (``signoff sim`` of trim_span at
-       the three corners after the resize).
+     - ``trim_span`` at every corner (rows trim_gain_code_0 and
+       trim_gain_code_63): code 0 at +1.096% to +1.121% and code 63 at -1.026%
+       to -1.052% against two in the CI run of 52f845b.
    * - R34
      - output_cm_p2 was judged at three corners and at no mismatch seed. At
        the eight seeds at tt it spread over -6.2 to +10.1 mV, one seed past
        the 10 mV bound.
      - low
      - The VBN replica chain of avemdac_bias has sixteen fingers at 40 uA
-       instead of four at 10 uA (design note "Output common mode in P2 under
+       instead of four at 10 uA, and the CMFB's anchor devices are 10 um long
+       instead of 2.5 um (design note "Output common mode in P2 under
        mismatch").
      - ``stage`` at the eight seeds at tt (project row
-       output_cm_p2_mismatch): -4.2 to +8.6 mV before the network was drawn.
+       output_cm_p2_mismatch): -0.8 to +8.6 mV in the CI run of 52f845b, and
+       output_cm_p2 -6.0 mV at fast_hot.

@@ -37,14 +37,26 @@ DAC step is not shortened by the reference impedance.
 Comparator offset up to 100 mV is corrected by the back end, but gain error is not,
 which is why the stage carries its own trim.
 
-The amplifier core avemdac_amp is drawn (layout picture below), and every bench
-that contains it simulates its extracted netlist. The capacitor network, the
-comparators, the bias and the drivers are still schematics with estimated wire
-loads.
+The amplifier core avemdac_amp and the capacitor network avemdac_capnet are drawn
+(layout pictures below), and every bench that contains them simulates their
+extracted netlists. The comparators, the bias and the drivers are still schematics
+with estimated wire loads.
 
 ![avemdac_amp layout](avemdac_amp.png)
 
 *The drawn amplifier core, rendered from the layout by `make layout-png`.*
+
+In the capacitor network each side's Cs and Cf are four equal 125 fF units in a
+common-centroid array (S F F S over F S S F) inside a ring of dummy units, and the
+Cf unit that carries the length adjustment sits at a central position. The 63 trim
+units of each side form a 7 by 9 array of their own inside a dummy ring, with every
+binary group placed point-symmetric about the centre unit. The two sides are mirror
+images. The summing nodes leave the top edge between VSS shields and cross no clock
+or control line, and the switches sit in two rows below the arrays.
+
+![avemdac_capnet layout](avemdac_capnet.png)
+
+*The drawn capacitor network, rendered from the layout by `make layout-png`.*
 
 ## Pins
 
@@ -141,16 +153,19 @@ P1 and P2 must never overlap. The next stage takes the residue when its P2E fall
 ## Gain trim
 
 A higher trim code lowers the gain. Code 32 gives a gain of two by design, and the
-array is sized to reach at least +0.97% at code 0 and -0.97% at code 63, in steps
-of about 0.031%. The step is not constant, because the gain follows
+array is sized to reach at least +0.97% at code 0 and -0.97% at code 63 against a
+gain of two, in steps of about 0.034%. The step is not constant, because the gain follows
 1 + Cs / (Cf + code d), and it shrinks by about 8% from code 0 to code 63. The tester therefore reads the gain at
 three codes and fits its own step law per part.
 
-In the CI run of commit 01cc126 the span read +1.072% to +1.074% at code 0 and
--0.994% to -0.997% at code 63 over the three corners. Two copies of the stage with
-Cs drawn 0.8% long and 0.8% short, which start at +0.31% and -0.49%, were trimmed
-at 27 C typical and held within 0.036% of a gain of two at every corner. The eight
-mismatch seeds started at -0.148% to -0.014% and were held within 0.036%.
+In the CI run of commit 52f845b, with the network drawn and extracted, the span read
++1.114% to +1.115% at code 0 and -1.032% to -1.033% at code 63 over the three
+corners, and against a gain of two code 0 read +1.096% to +1.121% and code 63
+-1.026% to -1.052%. The mean step is therefore about 0.034%. Two copies of the
+stage with 4 fF (0.8% of Cs) added across each Cs or across each Cf, which start at
++0.39% and -0.40%, were trimmed at 27 C typical and held within 0.028% of a gain of
+two at every corner. The eight mismatch seeds started at -0.026% to +0.027% and
+were held within 0.024%.
 
 The tester procedure is the Python package `avemdac.trim`, which a test floor
 installs. It works only through the back end's readings, so it needs no access to
@@ -301,8 +316,8 @@ The table below holds every row of the specification and every project row, at e
 corner where the row is run. The corners are tt (1.2 V, 27 C), slow_cold (ss,
 1.14 V, -40 C, worst-case passives) and fast_hot (ff, 1.26 V, 105 C, best-case
 passives). Rows with mismatch seeds give the range over their eight seeds. "not run"
-marks a corner that the row does not cover. "extracted core" means the transistor
-stage with avemdac_amp extracted and the other blocks as schematics (signoff's
+marks a corner that the row does not cover. "extracted core and network" means the transistor
+stage with avemdac_amp and avemdac_capnet extracted and the other blocks as schematics (signoff's
 values.csv calls such a figure schematic, because the other blocks are). The
 figures come from the `signoff run signoff/avemdac.toml` that .ci/run made of
 commit 01cc126 in a clean clone (its spec/values.csv).
@@ -310,53 +325,50 @@ commit 01cc126 in a clean clone (its spec/values.csv).
 
 | Row | Quantity | Limit | Unit | Source | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|---|---|
-| function_tt | Residue error, eight levels across full scale | at most 5 | mV | extracted core | 0.2545 | not run | not run |
-| function | Residue error, eight levels across full scale | at most 5 | mV | extracted core | 0.2545 | 0.1908 | 0.3102 |
-| startup | Residue error after a supply ramp from zero, conversions 16 to 20 | at most 5 | mV | extracted core | 0.2546 | 0.1889 | 0.3093 |
-| power | Supply power at 10 MS/s | at most 1.5 | mW | extracted core | 0.5857 | not run | not run |
-| settling | Settling error after a full-scale step, against a tenfold amplify phase | at most 0.5 | mV | extracted core | 0.0257 | 0.0154 | 0.0371 |
-| gain_error | Interstage gain error after trim, code set at tt and held (8 seeds) | -0.1 to 0.1 | % | extracted core | -0.01372 to 0.01525 | 0.00681 to 0.036 | -0.02875 to -0.00316 |
-| gain_error_untrimmed | Interstage gain error before trim (8 seeds) | printed | % | extracted core | -0.1477 to -0.01372 | not run | not run |
-| dc_gain | OTA DC gain, booster loops closed | at least 80 | dB | extracted core | 93.52 | 96.91 | 88.63 |
-| pm_amplify | Phase margin, differential loop in the amplify configuration | at least 60 | deg | extracted core | 85.31 | 87.92 | 83.61 |
-| pm_booster_n | Phase margin, NMOS-cascode booster loop | at least 60 | deg | extracted core | 63.09 | 61.85 | 63.98 |
-| pm_booster_p | Phase margin, PMOS-cascode booster loop | at least 60 | deg | extracted core | 67.91 | 65.95 | 69.84 |
-| pm_amplify_cm | Phase margin, common-mode loop in the amplify configuration | at least 60 | deg | extracted core | 87.42 | 86.06 | 89.16 |
-| pm_booster_n_cm | Phase margin, common-mode loop of the NMOS-cascode booster | at least 60 | deg | extracted core | 72.85 | 71.46 | 76 |
-| pm_booster_p_cm | Phase margin, common-mode loop of the PMOS-cascode booster | at least 60 | deg | extracted core | 77.84 | 79.01 | 76.08 |
-| psrr | Residue disturbance from a 20 mVpp 1 MHz supply tone, below the tone | at least 50 | dB | extracted core | 70.45 | 65.77 | 74.87 |
-| psrr_mismatch | Supply rejection under mismatch (8 seeds) | at least 50 | dB | extracted core | 60.08 to 71.56 | not run | not run |
-| noise | Input-referred noise at 105 C, sampling and amplify, .noise estimate | at most 200 | uV | extracted core | 185.2 (105 C) | not run | not run |
-| model_agreement | Model residue against the transistors over 64 levels | at most 1 | mV | model and extracted core | 0.0154 | not run | not run |
-| model_sndr | Model SNDR as the first stage of an ideal pipeline, 1 MHz (stretch) | at least 57 | dB | model | 59.59 | not run | not run |
+| function_tt | Residue error, eight levels across full scale | at most 5 | mV | extracted core and network | 0.2518 | not run | not run |
+| function | Residue error, eight levels across full scale | at most 5 | mV | extracted core and network | 0.2518 | 0.244 | 0.2647 |
+| startup | Residue error after a supply ramp from zero, conversions 16 to 20 | at most 5 | mV | extracted core and network | 0.2518 | 0.2436 | 0.2677 |
+| power | Supply power at 10 MS/s | at most 1.5 | mW | extracted core and network | 0.6256 | not run | not run |
+| settling | Settling error after a full-scale step, against a tenfold amplify phase | at most 0.5 | mV | extracted core and network | 0.0431 | 0.0427 | 0.0343 |
+| gain_error | Interstage gain error after trim, code set at tt and held (8 seeds) | -0.1 to 0.1 | % | extracted core and network | -0.01287 to 0.00757 | 0.00193 to 0.02168 | -0.02408 to -0.00232 |
+| gain_error_untrimmed | Interstage gain error before trim (8 seeds) | printed | % | extracted core and network | -0.02626 to 0.02719 | not run | not run |
+| dc_gain | OTA DC gain, booster loops closed | at least 80 | dB | extracted core and network | 93.53 | 96.91 | 88.65 |
+| pm_amplify | Phase margin, differential loop in the amplify configuration | at least 60 | deg | extracted core and network | 85.37 | 88.14 | 83.57 |
+| pm_booster_n | Phase margin, NMOS-cascode booster loop | at least 60 | deg | extracted core and network | 62.96 | 61.76 | 63.8 |
+| pm_booster_p | Phase margin, PMOS-cascode booster loop | at least 60 | deg | extracted core and network | 67.89 | 65.93 | 69.82 |
+| pm_amplify_cm | Phase margin, common-mode loop in the amplify configuration | at least 60 | deg | extracted core and network | 87.59 | 86.71 | 88.99 |
+| pm_booster_n_cm | Phase margin, common-mode loop of the NMOS-cascode booster | at least 60 | deg | extracted core and network | 66.22 | 64.52 | 69.93 |
+| pm_booster_p_cm | Phase margin, common-mode loop of the PMOS-cascode booster | at least 60 | deg | extracted core and network | 76.74 | 78.15 | 74.61 |
+| psrr | Residue disturbance from a 20 mVpp 1 MHz supply tone, below the tone | at least 50 | dB | extracted core and network | 65.02 | 61.22 | 69.11 |
+| psrr_mismatch | Supply rejection under mismatch (8 seeds) | at least 50 | dB | extracted core and network | 61.12 to 67.64 | not run | not run |
+| noise | Input-referred noise at 105 C, sampling and amplify, .noise estimate | at most 200 | uV | extracted core and network | 179 (105 C) | not run | not run |
+| model_agreement | Model residue against the transistors over 64 levels | at most 1 | mV | model and extracted core and network | 0.0282 | not run | not run |
+| model_sndr | Model SNDR as the first stage of an ideal pipeline, 1 MHz (stretch) | at least 57 | dB | model | 59.86 | not run | not run |
 | logic_bench | Failed checks of the self-checking bench around the model | at most 0 |  | logic (Icarus) | 0 | not run | not run |
 | logic_reset | Unknown outputs after reset | at most 0 |  | logic (Icarus) | 0 | not run | not run |
 | flow_setup | Worst setup slack, slow and fast corners, 5% derate | at least 0 | ns | OpenROAD flow | 47.7 (slow and fast) | not run | not run |
 | flow_hold | Worst hold slack, slow and fast corners, 5% derate | at least 0 | ns | OpenROAD flow | 0.254 (slow and fast) | not run | not run |
 | flow_route | Routing violations after detailed routing | at most 0 |  | OpenROAD flow | 0 (slow and fast) | not run | not run |
-| tracking_h3 | Third harmonic of the held charge, full-scale sine, referred to 1 MHz | at most -70 | dBc | schematic | -85.01 | -79.52 | -90.15 |
-| tracking_tau | Largest tracking time constant over 0.35 to 0.75 V | at most 2 | ns | schematic | 0.3897 | 0.5834 | 0.3268 |
-| tracking_spread | Spread of the tracking time constant over 0.35 to 0.75 V | at most 0.2 | ns | schematic | 0.05955 | 0.1359 | 0.0255 |
-| dc_gain_fullscale | OTA DC gain with each output 0.2 V from VCM, worse sign | at least 80 | dB | extracted core | 92.61 | 96.29 | 84.13 |
-| trim_repeats | Trim runs that needed the 1 Tohm shunt to find an operating point (8 seeds) | at most 0 |  | extracted core | 0 to 0 | 0 to 0 (printed) | 0 to 0 (printed) |
-| trim_verified | The tester's verifying conversion passed, every seed trimmed at 27 C typical | at least 1 |  | extracted core | 1 to 1 | 1 to 1 (printed) | 1 to 1 (printed) |
-| trim_span_code_0 | Stage gain at code 0 against code 32, read at the corner | at least 0.97 | % | extracted core | 1.072 | 1.073 | 1.074 |
-| trim_span_code_63 | Stage gain at code 63 against code 32, read at the corner | at most -0.97 | % | extracted core | -0.9948 | -0.9941 | -0.9969 |
-| trim_long | Gain error after trim of a copy with Cs drawn 0.8% long, code set at 27 C typical | -0.1 to 0.1 | % | extracted core | 0.01467 | 0.03583 | -0.00598 |
-| trim_short | Gain error after trim of a copy with Cs drawn 0.8% short, code set at 27 C typical | -0.1 to 0.1 | % | extracted core | 0.00527 | 0.02598 | -0.01258 |
-| trim_long_untrimmed | Gain error of the long copy before trim, printed (stretch) | printed | % | extracted core | 0.3101 | not run | not run |
-| trim_short_untrimmed | Gain error of the short copy before trim, printed (stretch) | printed | % | extracted core | -0.4866 | not run | not run |
-| trim_parts_verified | The verifying conversion passed for both copies | at least 1 |  | extracted core | 1 | 1 | 1 |
-| trim_parts_repeats | Runs of the two copies repeated with a 1 Tohm shunt because no operating point was found | at most 0 |  | extracted core | 0 | 0 | 0 |
-| output_cm_p2 | Output common mode at the end of P2 against VCM, the worst of the eight levels | -10 to 10 | mV | extracted core | 4.068 | -2.313 | 3.436 |
-| decisions | Comparator decisions that differ from the ideal one | at most 0 |  | extracted core | 0 | 0 | 0 |
-| drive_selections | Decision pairs (DH, DL) whose DAC selection differs from the logic's code, the bubble included | at most 0 |  | schematic | 0 | 0 | 0 |
-
-In that run the rows trim_verified and trim_repeats were judged at tt alone. Their
-figures at slow_cold and fast_hot, marked printed, come from the same run's trim
-logs. In the CI run of commit 757b6e2 both rows were judged at every corner with
-the same figures, and every other figure of the table read the same.
-
+| tracking_h3 | Third harmonic of the held charge, full-scale sine, referred to 1 MHz | at most -70 | dBc | extracted network | -85 | -78.95 | -90.28 |
+| tracking_tau | Largest tracking time constant over 0.35 to 0.75 V | at most 2 | ns | extracted network | 0.3986 | 0.5946 | 0.3359 |
+| tracking_spread | Spread of the tracking time constant over 0.35 to 0.75 V | at most 0.2 | ns | extracted network | 0.05592 | 0.1341 | 0.0225 |
+| dc_gain_fullscale | OTA DC gain with each output 0.2 V from VCM, worse sign | at least 80 | dB | extracted core and network | 92.61 | 96.29 | 84.05 |
+| trim_repeats | Trim runs that needed the 1 Tohm shunt to find an operating point (8 seeds) | at most 0 |  | extracted core and network | 0 to 0 | 0 to 0 | 0 to 0 |
+| trim_verified | The tester's verifying conversion passed, every seed trimmed at 27 C typical | at least 1 |  | extracted core and network | 1 to 1 | 1 to 1 | 1 to 1 |
+| trim_span_code_0 | Stage gain at code 0 against code 32, read at the corner | at least 0.97 | % | extracted core and network | 1.114 | 1.115 | 1.115 |
+| trim_span_code_63 | Stage gain at code 63 against code 32, read at the corner | at most -0.97 | % | extracted core and network | -1.032 | -1.032 | -1.033 |
+| trim_gain_code_0 | Stage gain at code 0 against a gain of two, read at the corner | at least 0.97 | % | extracted core and network | 1.104 | 1.121 | 1.096 |
+| trim_gain_code_63 | Stage gain at code 63 against a gain of two, read at the corner | at most -0.97 | % | extracted core and network | -1.042 | -1.026 | -1.052 |
+| trim_long | Gain error after trim of a copy with 4 fF added across Cs, code set at 27 C typical | -0.1 to 0.1 | % | extracted core and network | 0.01331 | 0.02758 | 0.00427 |
+| trim_short | Gain error after trim of a copy with 4 fF added across Cf, code set at 27 C typical | -0.1 to 0.1 | % | extracted core and network | -3e-05 | 0.01766 | -0.01134 |
+| trim_long_untrimmed | Gain error of the long copy before trim, printed (stretch) | printed | % | extracted core and network | 0.3864 | not run | not run |
+| trim_short_untrimmed | Gain error of the short copy before trim, printed (stretch) | printed | % | extracted core and network | -0.4036 | not run | not run |
+| trim_parts_verified | The verifying conversion passed for both copies | at least 1 |  | extracted core and network | 1 | 1 | 1 |
+| trim_parts_repeats | Runs of the two copies repeated with a 1 Tohm shunt because no operating point was found | at most 0 |  | extracted core and network | 0 | 0 | 0 |
+| output_cm_p2 | Output common mode at the end of P2 against VCM, the worst of the eight levels | -10 to 10 | mV | extracted core and network | 3.28 | -1.779 | -5.99 |
+| output_cm_p2_mismatch | Output common mode at the end of P2 against VCM under mismatch (8 seeds) | -10 to 10 | mV | extracted core and network | -0.7942 to 8.628 | not run | not run |
+| decisions | Comparator decisions that differ from the ideal one | at most 0 |  | extracted core and network | 0 | 0 | 0 |
+| drive_selections | Decision pairs (DH, DL) whose DAC selection differs from the logic's code, the bubble included | at most 0 |  | extracted network | 0 | 0 | 0 |
 
 The noise row is an estimate from .noise, because ngspice has no periodic noise
 analysis. Sampling noise is the charge noise on Cs and Cf in P1, amplify noise is
