@@ -320,7 +320,7 @@ marks a corner that the row does not cover. "extracted core and network" means t
 stage with avemdac_amp and avemdac_capnet extracted and the other blocks as schematics (signoff's
 values.csv calls such a figure schematic, because the other blocks are). The
 figures come from the `signoff run signoff/avemdac.toml` that .ci/run made of
-commit 01cc126 in a clean clone (its spec/values.csv).
+commit 52f845b in a clean clone (its spec/values.csv).
 
 
 | Row | Quantity | Limit | Unit | Source | tt | slow_cold | fast_hot |
