@@ -15,7 +15,10 @@ set_input_delay -min 0.0 -clock clk [get_ports {rst_n trim_we trim_wdata[*]}]
 # DH and DL settle 47.5 ns into the conversion and hold until the next P1
 set_input_delay -max 50.0 -clock clk [get_ports {DH DL}]
 set_input_delay -min 0.0 -clock clk [get_ports {DH DL}]
-# TRIM lines to the stage's level shifters, code and valid to the back end
+# The power-down request comes from another clock domain into the two-flop
+# synchroniser, so its path into the first flop is not timed.
+set_false_path -from [get_ports pd_request]
+# TRIM lines and PD to the stage's level shifters, code and valid to the back end
 set_output_delay -max 30.0 -clock clk [all_outputs]
 set_output_delay -min 0.0 -clock clk [all_outputs]
 

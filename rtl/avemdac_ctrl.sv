@@ -3,15 +3,21 @@
 // The digital side of the avemdac first stage. It holds the 6-bit trim code,
 // which resets to 32 and which the chip's loader writes from non-volatile memory
 // after every reset, and registers DH and DL into the stage code with the bubble
-// (1, 0) corrected to D = 0. Valid stays low until the first write, the start-up
-// window and one whole conversion with the written code have all passed.
+// (1, 0) corrected to D = 0. The power-down request is synchronised to clk and
+// drives PD, which is high through reset and moves only at a rising edge, while
+// the trim code and its register port carry on as usual. Valid is low in power-down,
+// and it stays low until the first write, the start-up window after PD falls and
+// one whole conversion with the written code have all passed.
 
 module avemdac_ctrl #(
-    parameter int STARTUP_CONVERSIONS = 20,  // conversions after reset before a code may be valid
+    parameter int STARTUP_CONVERSIONS = 20,  // start-up window after PD falls, in conversions
     parameter logic [5:0] TRIM_RESET = 6'd32 // code 32: a stage gain of exactly two
 ) (
     input  logic              clk,         // 10 MHz converter clock, rising edge ends a conversion
     input  logic              rst_n,       // active low, asynchronous assert, synchronous release
+    // power-down request of the chip, from any clock domain
+    input  logic              pd_request,  // active high
+    output logic              PD,          // stage power-down, active high
     // register port of the chip's loader
     input  logic              trim_we,     // write enable, one clock
     input  logic [5:0]        trim_wdata,  // stored trim code, bit 0 goes to TRIM0
@@ -40,7 +46,20 @@ module avemdac_ctrl #(
     logic [5:0]           trim_q;
     logic                 loaded_q;   // a write has been taken since reset
     logic                 settled_q;  // a whole conversion has begun since the last write
-    logic [EDGE_BITS-1:0] edges_q;    // rising edges since reset release, saturating
+    logic [EDGE_BITS-1:0] edges_q;    // rising edges since PD fell, saturating
+    logic                 pd_meta_q;
+
+    // power-down synchroniser
+    // Both flops reset high, so a reset in power-down does not wake the stage.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            pd_meta_q <= 1'b1;
+            PD        <= 1'b1;
+        end else begin
+            pd_meta_q <= pd_request;
+            PD        <= pd_meta_q;
+        end
+    end
 
     // trim register: reset to 32, written by the loader
     always_ff @(posedge clk or negedge rst_n) begin
@@ -81,7 +100,10 @@ module avemdac_ctrl #(
             code      <= 2'b00;
             valid     <= 1'b0;
         end else begin
-            if (edges_q != EDGE_BITS'(EDGE_LIMIT)) begin
+            // PD before an edge is the state of the conversion that edge ends
+            if (PD) begin
+                edges_q <= '0;
+            end else if (edges_q != EDGE_BITS'(EDGE_LIMIT)) begin
                 edges_q <= edges_q + 1'b1;
             end
             if (trim_we) begin
@@ -91,7 +113,7 @@ module avemdac_ctrl #(
             // the one after it is the first whole conversion with the new code
             settled_q <= !trim_we;
             code  <= decoded;
-            valid <= loaded_q && settled_q && (edges_q == EDGE_BITS'(EDGE_LIMIT));
+            valid <= !PD && loaded_q && settled_q && (edges_q == EDGE_BITS'(EDGE_LIMIT));
         end
     end
 

@@ -1,19 +1,10 @@
 `timescale 1ns/1ps
 
-// Self-checking bench of avemdac_ctrl around the stage model avemdac_model.
-// The model's trim input is the controller's TRIM lines, and the controller's
-// DH and DL come from the model, except where the bench forces them. Each check
-// that fails prints a line and counts; the last figure line is "failures = N".
-//
-// The bench keeps its own account of the valid rule, from the specification:
-// the code seen after the m-th rising edge since reset belongs to conversion
-// m-1, and is valid only when conversion m-1 lies beyond the start-up window
-// (m - 1 > STARTUP) and ran whole with a written code (a write was taken at an
-// edge m - 2 or earlier, and none at edge m - 1, where the lines move as that
-// conversion starts).
+// Self-checking testbench of avemdac_ctrl around the stage model, figure "failures = N"
 module avemdac_ctrl_tb;
 
   localparam int STARTUP = 20;
+  localparam int PD_LATENCY = 2;  // rising edges from a request to PD, the synchroniser's two flops
   localparam real VREF = 0.4;
 
   // converter clock and the stage's phases: P1 0 to 46 ns, P2 48 to 98 ns
@@ -21,22 +12,25 @@ module avemdac_ctrl_tb;
   logic rst_n = 1'b0;
   real vin = 0.0;
 
-  // loader
+  // loader and power-down request
   logic trim_we = 1'b0;
   logic [5:0] trim_wdata = '0;
+  logic pd_request = 1'b0;
 
   // controller outputs
   logic TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, TRIM5;
   logic [5:0] trim_rdata;
   logic [1:0] code;
   logic valid;
+  logic PD;
 
-  // model outputs, and the bench's own drive of the controller's DH and DL
+  // model outputs, and the testbench's own drive of the controller's DH and DL
   logic model_dh, model_dl;
   real vres;
   logic forcing = 1'b0, forced_dh = 1'b0, forced_dl = 1'b0;
-  wire dh = forcing ? forced_dh : model_dh;
-  wire dl = forcing ? forced_dl : model_dl;
+  logic stage_dh = 1'b0, stage_dl = 1'b0;
+  wire dh = forcing ? forced_dh : stage_dh;
+  wire dl = forcing ? forced_dl : stage_dl;
 
   avemdac_model model (
     .p1, .p2, .vin,
@@ -45,10 +39,20 @@ module avemdac_ctrl_tb;
   );
 
   avemdac_ctrl #(.STARTUP_CONVERSIONS(STARTUP)) dut (
-    .clk, .rst_n, .trim_we, .trim_wdata,
+    .clk, .rst_n, .pd_request, .PD, .trim_we, .trim_wdata,
     .TRIM0, .TRIM1, .TRIM2, .TRIM3, .TRIM4, .TRIM5, .trim_rdata,
     .DH(dh), .DL(dl), .code, .valid
   );
+
+  // comparator hold in power-down
+  // The stage holds its comparator clock in reset while PD is high, so DH and DL
+  // keep their last decision. The model has no PD, so we take its decisions just
+  // after each P1 fall and hold them here while PD is high.
+  always @(negedge p1) begin
+    #0.1;
+    if (!PD)
+      {stage_dh, stage_dl} = {model_dh, model_dl};
+  end
 
   // one conversion a period
   always begin
@@ -71,10 +75,16 @@ module avemdac_ctrl_tb;
     end
   endtask
 
-  // edges since reset release, and the edges at which writes were taken
+  // edges since reset release, the edges at which writes were taken, and the
+  // last conversion run with PD high
   integer edges = 0;
   integer writes [$];
+  integer last_down = -1;
 
+  // The code seen after the m-th edge since reset belongs to conversion m - 1.
+  // It is valid only when that conversion ran whole with a written code (a write
+  // taken at edge m - 2 or earlier, and none at edge m - 1, where the lines move)
+  // and lies more than STARTUP conversions past the first one after power-down.
   function automatic bit expected_valid(input integer m);
     bit written, moving;
     written = 1'b0;
@@ -85,11 +95,11 @@ module avemdac_ctrl_tb;
       if (writes[i] == m - 1)
         moving = 1'b1;
     end
-    return (m - 1 > STARTUP) && written && !moving;
+    return (m - 2 - last_down > STARTUP) && written && !moving;
   endfunction
 
-  // after each edge, valid against the bench's own rule; a write taken at this
-  // edge is recorded after the comparison, which it cannot affect
+  // after each edge, valid against the testbench's own rule; trim_we and PD are
+  // read before the edge's updates, so PD is that of the conversion just ended
   bit watching = 1'b0;
   integer valid_rise = -1;
   always @(posedge clk) begin
@@ -97,6 +107,8 @@ module avemdac_ctrl_tb;
       edges++;
       if (trim_we)
         writes.push_back(edges);
+      if (PD === 1'b1)
+        last_down = edges - 1;
       #1;
       if (watching) begin
         check(valid === expected_valid(edges),
@@ -108,6 +120,14 @@ module avemdac_ctrl_tb;
     end
   end
 
+  // PD moves only at a rising edge, except when reset is asserted
+  realtime last_rise = 0.0;
+  always @(posedge clk)
+    last_rise = $realtime;
+  always @(PD)
+    if (rst_n === 1'b1 && watching)
+      check($realtime == last_rise, $sformatf("PD moved to %b between edges", PD));
+
   task automatic reset_part;
     @(negedge clk);
     rst_n = 1'b0;
@@ -116,18 +136,47 @@ module avemdac_ctrl_tb;
     #1;
     check(valid === 1'b0, "valid not low at reset");
     check(trim_rdata === 6'd32, $sformatf("code %0d at reset, expected 32", trim_rdata));
+    check(PD === 1'b1, "PD not high at reset");
     repeat (2) @(posedge clk);
     #1;
     check(valid === 1'b0, "valid not low during reset");
     check(trim_rdata === 6'd32, "code not 32 during reset");
     check(code === 2'b00, "stage code not 0 during reset");
+    check(PD === 1'b1, "PD not high during reset");
     // release between edges, as the chip's reset synchroniser does
     @(negedge clk);
     rst_n = 1'b1;
     edges = 0;
     writes.delete();
+    last_down = -1;
     valid_rise = -1;
     watching = 1'b1;
+  endtask
+
+  // the request moves 30 ns into a conversion, well away from either edge
+  task automatic request(input logic level, output integer during);
+    @(posedge clk);
+    #30;
+    pd_request = level;
+    during = edges;
+  endtask
+
+  // PD after the request's conversion ends, and after the synchroniser's edges
+  task automatic expect_pd(input logic level, input integer during);
+    for (int step = 1; step <= PD_LATENCY; step++) begin
+      wait_until_edge(during + step);
+      check(PD === (step == PD_LATENCY ? level : !level),
+            $sformatf("PD %b after edge %0d, request to %b in conversion %0d", PD, edges,
+                      level, during));
+    end
+  endtask
+
+  // the first valid code after PD fell at an edge, with a code written before
+  task automatic expect_wake(input integer fell);
+    wait_until_edge(fell + STARTUP + 6);
+    check(valid_rise == fell + STARTUP + 2,
+          $sformatf("valid rose after edge %0d with PD falling at edge %0d, expected %0d",
+                    valid_rise, fell, fell + STARTUP + 2));
   endtask
 
   // the loader presents a code, taken at the next rising edge
@@ -141,10 +190,14 @@ module avemdac_ctrl_tb;
     trim_wdata = ~value;
   endtask
 
+  // The count moves in its own process at the edge, so we read it 1 ns later to
+  // avoid a race that would wait one edge too many.
   task automatic wait_until_edge(input integer m);
-    while (edges < m)
+    while (edges < m) begin
       @(posedge clk);
-    #2;
+      #1;
+    end
+    #1;
   endtask
 
   // each TRIM line alone against the stored code's bit, and the read-back
@@ -185,6 +238,8 @@ module avemdac_ctrl_tb;
   logic [1:0] bubble_cases [4] = '{2'b00, 2'b01, 2'b11, 2'b10};
   integer bubble_d [4] = '{-1, 0, 1, 0};
   real held_zero, held, unit_shift;
+  integer asked, during, rose, fell, write_edge;
+  logic [1:0] code_down;
 
   initial begin
     $timeformat(-9, 1, " ns", 0);
@@ -194,6 +249,8 @@ module avemdac_ctrl_tb;
     // 1. reset: code 32 on the lines, valid low, and no write means no valid
     reset_part();
     check_lines(6'd32);
+    // PD held through reset, then released by the synchronised request
+    expect_pd(1'b0, 0);
     wait_until_edge(STARTUP + 10);
     check(valid_rise < 0, "valid rose with no write");
     check_lines(6'd32);
@@ -203,10 +260,10 @@ module avemdac_ctrl_tb;
     wait_until_edge(2);
     load(6'd40);
     check_lines(6'd40);
-    wait_until_edge(STARTUP + 6);
-    check(valid_rise == STARTUP + 2,
+    wait_until_edge(PD_LATENCY + STARTUP + 6);
+    check(valid_rise == PD_LATENCY + STARTUP + 2,
           $sformatf("valid rose after edge %0d with a write at edge 3, expected %0d",
-                    valid_rise, STARTUP + 2));
+                    valid_rise, PD_LATENCY + STARTUP + 2));
     // a write after valid has risen drops it for one conversion
     load(6'd23);
     check_lines(6'd23);
@@ -283,6 +340,88 @@ module avemdac_ctrl_tb;
     end
     check(code === 2'b00, "bubble not coded as 2'b00");
     forcing = 1'b0;
+
+    // 7. power-down: a request in mid-conversion, valid low and code held while
+    // down, a write while down, and the start-up window again after PD falls
+    reset_part();
+    vin = 0.30;
+    load(6'd45);
+    wait_until_edge(PD_LATENCY + STARTUP + 6);
+    check(valid === 1'b1 && decoded(code) == 1, "valid code of D = +1 not seen before power-down");
+    request(1'b1, asked);
+    expect_pd(1'b1, asked);
+    rose = edges;
+    // the conversion that PD's edge ends ran whole and powered
+    check(valid === 1'b1, $sformatf("valid low after edge %0d, where PD rose", rose));
+    code_down = code;
+    vin = -0.30;
+    repeat (6) begin
+      wait_until_edge(edges + 1);
+      check(valid === 1'b0, $sformatf("valid high after edge %0d in power-down", edges));
+      check(code === code_down, $sformatf("code %b after edge %0d in power-down, held %b", code,
+                                          edges, code_down));
+    end
+    load(6'd50);
+    check_lines(6'd50);
+    wait_until_edge(edges + 4);
+    check_lines(6'd50);
+    check(code === code_down, "code not held after a write in power-down");
+    valid_rise = -1;
+    request(1'b0, during);
+    expect_pd(1'b0, during);
+    fell = edges;
+    wait_until_edge(fell + 1);
+    check(decoded(code) == -1,
+          $sformatf("code %b after the first conversion past power-down, expected D = -1", code));
+    expect_wake(fell);
+    check_lines(6'd50);
+    $display("power-down: requested in conversion %0d, PD rose at edge %0d", asked, rose);
+    $display("power-down: released in conversion %0d, PD fell at edge %0d", during, fell);
+    $display("power-down: first valid code after edge %0d", valid_rise);
+
+    // 8. power-down with no write keeps the code
+    request(1'b1, during);
+    expect_pd(1'b1, during);
+    wait_until_edge(edges + 10);
+    check_lines(6'd50);
+    valid_rise = -1;
+    request(1'b0, during);
+    expect_pd(1'b0, during);
+    expect_wake(edges);
+    check_lines(6'd50);
+
+    // 9. reset in power-down: PD stays high through and after reset, the code
+    // goes back to 32, and the window counts from PD's fall
+    request(1'b1, during);
+    expect_pd(1'b1, during);
+    reset_part();
+    repeat (8) begin
+      wait_until_edge(edges + 1);
+      check(PD === 1'b1, $sformatf("PD low after edge %0d, reset in power-down", edges));
+    end
+    check_lines(6'd32);
+    load(6'd12);
+    check_lines(6'd12);
+    request(1'b0, during);
+    expect_pd(1'b0, during);
+    expect_wake(edges);
+    check_lines(6'd12);
+
+    // 10. reset in power-down with no write: valid waits for the loader
+    request(1'b1, during);
+    expect_pd(1'b1, during);
+    reset_part();
+    request(1'b0, during);
+    expect_pd(1'b0, during);
+    wait_until_edge(edges + STARTUP + 6);
+    check(valid_rise < 0, "valid rose with no write after a reset in power-down");
+    check_lines(6'd32);
+    load(6'd12);
+    write_edge = edges;
+    wait_until_edge(write_edge + 4);
+    check(valid_rise == write_edge + 2,
+          $sformatf("valid rose after edge %0d with a write at edge %0d, expected %0d",
+                    valid_rise, write_edge, write_edge + 2));
 
     $display("checks made: %0d", checks);
     $display("failures = %0d", failures);
