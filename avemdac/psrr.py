@@ -12,7 +12,7 @@ from avemdac import dft
 
 SAMPLE_RATE = 10e6
 TONE = 1e6
-RECORD = 40
+RECORD = 20
 FLOOR = 1e-9
 
 

@@ -1,6 +1,6 @@
 * avemdac_bias: wide-swing cascode bias and summing-node level
 
-.subckt avemdac_bias VDD VSS IBIAS VBP VBPC VBN VBNC VCMX
+.subckt avemdac_bias VDD VSS IBIAS VBP VBPC VBN VBNC VCMX CMC GNP GNN GPP GPN PD PDB
 
 * Every replica is made of fingers of the OTA device that it sets (2.5 uA a finger), so
 * each gate voltage tracks that device across corners. The PMOS cascode sources sit
@@ -51,11 +51,36 @@ XMnsink NSTACK VBN VSS VSS sg13_lv_nmos w=24u l=1u ng=16 $ NMOS sink replica, 40
 XRcmx1 VDD CMX1 VSS rhigh w=0.5u l=4.5u $ 15 kohm units, one material so the ratio holds at every corner
 XRcmx2 CMX1 CMX2 VSS rhigh w=0.5u l=4.5u $ as XRcmx1
 XRcmx3 CMX2 VCMX VSS rhigh w=0.5u l=4.5u $ as XRcmx1
-XRcmx4 VCMX VSS VSS rhigh w=0.5u l=4.5u $ as XRcmx1
+XRcmx4 VCMX CMXCUT VSS rhigh w=0.5u l=4.5u $ as XRcmx1
+XMcmxcut CMXCUT PDB VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2 $ opens the divider in power-down; 80 ohm, which lifts VCMX by 1.2 mV
 XCcmx1 VCMX VSS cap_cmim w=18.2u l=18.2u mm_ok=1 $ 0.5 pF, four make the 2 pF
 XCcmx2 VCMX VSS cap_cmim w=18.2u l=18.2u mm_ok=1 $ as XCcmx1
 XCcmx3 VCMX VSS cap_cmim w=18.2u l=18.2u mm_ok=1 $ as XCcmx1
 XCcmx4 VCMX VSS cap_cmim w=18.2u l=18.2u mm_ok=1 $ as XCcmx1
+
+* power-down
+* The chip stops IBIAS while PD is high. The shunt keeps a source that is still on
+* in compliance and pulls the mirror gates to VSS, and every other bias gate goes to
+* the rail that turns its devices off.
+XMibshunt IBIAS PD VSS VSS sg13_lv_nmos w=1u l=0.5u $ 10 uA at 14 to 22 mV over the corners
+XMvbpoff VBP PDB VDD VDD sg13_lv_pmos w=1u l=0.5u $ static and small, off while running
+XMvbpcoff VBPC PDB VDD VDD sg13_lv_pmos w=1u l=0.5u $ as XMvbpoff
+XMvbnoff VBN PD VSS VSS sg13_lv_nmos w=1u l=0.5u $ as XMvbpoff
+XMvbncoff VBNC PD VSS VSS sg13_lv_nmos w=1u l=0.5u $ as XMvbpoff
+
+* The OTA's common-mode sinks take CMC from the CMFB, which is refreshed only in P2
+* and otherwise held through Mohm, so it is pulled down too. Left alone it decays
+* over microseconds and holds the sinks partly on.
+XMcmcoff CMC PD VSS VSS sg13_lv_nmos w=0.3u l=0.5u $ small, because CMC is the CMFB's sense node
+
+* The boosters' outputs, the OTA's cascode gates, keep their charge for microseconds
+* once the boosters stop. The cascodes then stay on, and at fast_hot the OTA's off
+* sinks leaked 1.4 uA more from VCM through the held outputs than with the cascodes
+* off and stacked on them.
+XMgnpoff GNP PD VSS VSS sg13_lv_nmos w=0.3u l=0.5u $ small, on a booster output
+XMgnnoff GNN PD VSS VSS sg13_lv_nmos w=0.3u l=0.5u $ as XMgnpoff
+XMgppoff GPP PDB VDD VDD sg13_lv_pmos w=0.3u l=0.5u $ as XMgnpoff
+XMgpnoff GPN PDB VDD VDD sg13_lv_pmos w=0.3u l=0.5u $ as XMgnpoff
 
 * wiring to the amplifier
 Cwvbp VBP VSS 20f $ wire estimate

@@ -1,12 +1,12 @@
 * avemdac_comparator: StrongARM latch with equal signal and reference pairs
 
-.subckt avemdac_comparator VDD VSS INP INN VREFP VREFN CLK Q QB
+.subckt avemdac_comparator VDD VSS INP INN VREFP VREFN CLK Q QB PD PDB
 
 * reference ladder, taps at 5/8 and 3/8 of VREFN to VREFP
 * Eight equal units keep the tap ratio independent of sheet resistance. The ladder
 * hangs on the DAC reference lines, so it is kept under 1 uA at every corner: with
 * 8 uA in each ladder the 25 ohm of the reference cut the DAC step by 0.83 mV.
-XR1 VREFP ladder1 VSS rppd w=0.5u l=115u b=0 $ 54 to 62 kohm a unit, 0.8 to 0.93 uA in the ladder
+XR1 LADDERTOP ladder1 VSS rppd w=0.5u l=115u b=0 $ 54 to 62 kohm a unit, 0.8 to 0.93 uA in the ladder
 XR2 ladder1 ladder2 VSS rppd w=0.5u l=115u b=0 $ unit
 XR3 ladder2 TAPHI VSS rppd w=0.5u l=115u b=0 $ unit
 XR4 TAPHI ladder4 VSS rppd w=0.5u l=115u b=0 $ unit
@@ -14,6 +14,12 @@ XR5 ladder4 TAPLO VSS rppd w=0.5u l=115u b=0 $ unit
 XR6 TAPLO ladder6 VSS rppd w=0.5u l=115u b=0 $ unit
 XR7 ladder6 ladder7 VSS rppd w=0.5u l=115u b=0 $ unit
 XR8 ladder7 VREFN VSS rppd w=0.5u l=115u b=0 $ unit
+
+* ladder cut in power-down
+* A transmission gate, because the low comparator has its ends swapped and this end
+* sits on VREFN there.
+XMcutn VREFP PDB LADDERTOP VSS sg13_lv_nmos w=2u l=0.13u $ passes the 0.35 V end
+XMcutp VREFP PD LADDERTOP VDD sg13_lv_pmos w=4u l=0.13u $ passes the 0.75 V end
 
 * tap decoupling
 * Keep about 1 pF on each tap, because the taps are 110 kohm nodes and the

@@ -321,9 +321,18 @@ signoff/pending.
        current, which a shunt keeps flowing, and the two comparator ladders
        across the reference lines.
      - medium
-     - The power-down figure is to be the sum of the currents into VDD, VREFP,
-       VREFN, VCM and IBIAS, with each ladder cut at one end while down.
-     - Open. It waits for the power-down mode, which is not built yet.
+     - The power-down figure is the sum of the currents into VDD, VREFP,
+       VREFN, VCM and IBIAS, read by ammeters at the pins after 2.5 us down with
+       the bias source stopped. Each ladder is cut at its VREFP end by a
+       transmission gate that PD opens, and the wake-up is read with the taps
+       drifted to the far end.
+     - ``power_down`` at every corner (rows power_down_current_tt,
+       power_down_current and wake_up): 0.105, 0.068 and 1.82 uA at tt,
+       slow_cold and fast_hot, with 6 to 13 nA into each reference line, and 3,
+       3 and 2 conversions to wake, from ``signoff sim`` of each corner. The sum
+       misses 1 uA at fast_hot through device leakage and stands in
+       signoff/pending (design note "Current in power-down above 1 uA at
+       fast_hot"). The planted fault vcmx_divider_not_cut reads 20.2 uA at tt.
    * - R32
      - The parts that need the trim were made by editing the schematic's two
        Cs lines, which a drawn network of equal units does not have.

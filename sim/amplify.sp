@@ -59,7 +59,8 @@ Bbitb5 bitb5 0 v = v(high) - v(bit5)
 .include design/avemdac_capnet.sp
 
 * the stage in P2: P1D, P1ED and every TS low
-xbias vdd 0 ibias vbp vbpc vbn vbnc vcmx avemdac_bias
+xbias vdd 0 ibias vbp vbpc vbn vbnc vcmx cmgate ngatep ngaten pgatep pgaten 0 vdd
++ avemdac_bias
 xcapnet vdd 0 inp inn xp xn loadp loadn vrefp vrefn vcm vcmx
 + 0 high 0 high 0 sp spb sz szb sn snb
 + 0 0 0 0 0 0 high high high high high high

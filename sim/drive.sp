@@ -28,7 +28,7 @@ xdrive vdd 0 p1 p1e p2 dh dl trim0 trim1 trim2 trim3 trim4 trim5
 + p1d p1db p1ed p2d p2db clkc sp spb sz szb sn snb
 + ts0 ts1 ts2 ts3 ts4 ts5 tsb0 tsb1 tsb2 tsb3 tsb4 tsb5
 + ta0 ta1 ta2 ta3 ta4 ta5 tab0 tab1 tab2 tab3 tab4 tab5
-+ tz0 tz1 tz2 tz3 tz4 tz5 tzb0 tzb1 tzb2 tzb3 tzb4 tzb5
++ tz0 tz1 tz2 tz3 tz4 tz5 tzb0 tzb1 tzb2 tzb3 tzb4 tzb5 pd pdb
 + avemdac_drive
 
 xcapnet vdd 0 inp inn xp xn outp outn vrefp vrefn vcm vcmx

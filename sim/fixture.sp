@@ -3,7 +3,7 @@
 
 * the stage
 xdut vdd 0 inp inn outp outn vrefp vrefn vcm ibias p1 p1e p2
-+ trim0 trim1 trim2 trim3 trim4 trim5 dh dl avemdac
++ trim0 trim1 trim2 trim3 trim4 trim5 dh dl pd avemdac
 
 * next-stage sampling load: transmission gate, 0.5 pF, bottom plate opened by P2E.
 * The bottom-plate switch is kept small and the gate strong: the switch's channel

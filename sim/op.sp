@@ -8,7 +8,7 @@ Ribias vdd ibias 10meg
 Vvcm vcm 0 0.55
 
 * bias and amplifier in the amplify phase, loop pairs joined as in the stage
-xbias vdd 0 ibias vbp vbpc vbn vbnc vcmx avemdac_bias
+xbias vdd 0 ibias vbp vbpc vbn vbnc vcmx cmc gnp gnn gpp gpn 0 vdd avemdac_bias
 xamp vdd 0 xp xn outp outn vcm vbp vbpc vbn vbnc 0 vdd vdd 0
 + gnp gnn gnp gnn gpp gpn gpp gpn cmc cmc bncm bncm bpcm bpcm avemdac_amp
 

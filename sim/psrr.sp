@@ -1,4 +1,4 @@
-* avemdac supply-rejection bench: 20 mVpp 1 MHz on VDD, 40 held residues
+* avemdac supply-rejection bench: 20 mVpp 1 MHz on VDD, 20 held residues
 .include sim/fixture.sp
 .include design/avemdac.sp
 
@@ -17,7 +17,7 @@ Vin vin 0 0.25
 .control
 set num_threads=1
 save v(ltp) v(lbp) v(ltn) v(lbn) v(vdd)
-tran $&tstep 4200n
+tran $&tstep 2200n
 
 * the residue is frozen from the fall of P2E (97 ns); the supply is read there
 * and the held residue just after it
@@ -25,11 +25,13 @@ tran $&tstep 4200n
 * digits of the whole 0.1 V residue are a 1 uV step on a disturbance of 25 uVpp.
 let held = v(ltp) - v(lbp) - v(ltn) + v(lbn)
 
-* two warm-up conversions, then the 40 held residues
-* A record from conversion 2 gave the rejection of one from conversion 4 within
-* 0.03 dB at tt and slow_cold, at 0.5 ns and at 0.1 ns.
+* two warm-up conversions, then 20 held residues, two periods of the tone
+* Over the three corners and eight seeds, 20 residues read within 0.13 dB of 40,
+* inside 1% of the limit, for 29 to 41% less time a run. A later start does not
+* help, because at fast_hot and at some seeds the held residue still settles over
+* the first conversions and a start at 3 or 4 moved the figure by up to 1.4 dB.
 let conversion = 2
-while conversion < 42
+while conversion < 22
   let t_hold = conversion * 100n + 97.5n
   let t_sample = conversion * 100n + 97n
   meas tran residue find held at=$&t_hold

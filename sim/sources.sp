@@ -15,20 +15,33 @@ Vramp ramp 0 pwl(0 {1 - ramped} {tramp} 1)
 * carries the stage's current alone
 Bbench vddb 0 v = v(vdd)
 
-* reference model: 25 ohm and 20 pF on each line
+* reference model: 25 ohm and 20 pF on each line, and an ammeter at the pin
 Bcm_src vcm_src 0 v = 0.55 * v(ramp)
-Rcm vcm_src vcm 25
-Ccm vcm 0 20p
+Rcm vcm_src vcm_line 25
+Ccm vcm_line 0 20p
+Vcm_pin vcm_line vcm 0
 Brefp_src vrefp_src 0 v = 0.75 * v(ramp)
-Rrefp vrefp_src vrefp 25
-Crefp vrefp 0 20p
+Rrefp vrefp_src vrefp_line 25
+Crefp vrefp_line 0 20p
+Vrefp_pin vrefp_line vrefp 0
 Brefn_src vrefn_src 0 v = 0.35 * v(ramp)
-Rrefn vrefn_src vrefn 25
-Crefn vrefn 0 20p
+Rrefn vrefn_src vrefn_line 25
+Crefn vrefn_line 0 20p
+Vrefn_pin vrefn_line vrefn 0
 
-* bias current into the stage
-Bibias vdd ibias i = 10u * v(ramp)
-Ribias vdd ibias 10meg
+* power-down from tpd_on to tpd_off, conversion boundaries; never unless a deck sets them
+.param tpd_on=1 tpd_off=2 tibias_lag=100n
+Vpd_src pd_src 0 pwl(0 0 {tpd_on - 50p} 0 {tpd_on + 50p} {vdd} {tpd_off - 50p} {vdd} {tpd_off + 50p} 0)
+xpd_a pd_a pd_src vddb 0 sg13g2_inv_1
+xpd_b pd pd_a vddb 0 sg13g2_inv_1
+
+* bias current into the stage: 10 uA with 10 Mohm across it
+* The chip stops the source, its 10 Mohm included, tibias_lag after PD rises, and
+* starts it again as PD falls.
+Vibias_on ibias_on 0 pwl(0 1 {tpd_on + tibias_lag - 50p} 1 {tpd_on + tibias_lag + 50p} 0
++ {tpd_off - 50p} 0 {tpd_off + 50p} 1)
+Bibias vdd ibias_src i = (10u * v(ramp) + (v(vdd) - v(ibias_src)) / 10meg) * v(ibias_on)
+Vibias_pin ibias_src ibias 0
 
 * input: 0.55 V common mode, 50 ohm per side
 Binp_src inp_src 0 v = (0.55 + v(vin) / 2) * v(ramp)
@@ -38,10 +51,17 @@ Rinn inn_src inn 50
 
 * phases with 100 ps edges through kit inverters; edges centred on
 * P1 0..46 ns, P1E 0..45 ns, P2 48..48+tamp, P2E 48..47+tamp
-Vp1_src p1_src 0 pulse({vdd} 0 {46n - 50p} 100p 100p {tconv - 46n - 100p} {tconv})
-Vp1e_src p1e_src 0 pulse({vdd} 0 {45n - 50p} 100p 100p {tconv - 45n - 100p} {tconv})
-Vp2_src p2_src 0 pulse(0 {vdd} {48n - 50p} 100p 100p {tamp - 100p} {tconv})
-Vp2e_src p2e_src 0 pulse(0 {vdd} {48n - 50p} 100p 100p {tamp - 1n - 100p} {tconv})
+Vp1_pulse p1_pulse 0 pulse({vdd} 0 {46n - 50p} 100p 100p {tconv - 46n - 100p} {tconv})
+Vp1e_pulse p1e_pulse 0 pulse({vdd} 0 {45n - 50p} 100p 100p {tconv - 45n - 100p} {tconv})
+Vp2_pulse p2_pulse 0 pulse(0 {vdd} {48n - 50p} 100p 100p {tamp - 100p} {tconv})
+Vp2e_pulse p2e_pulse 0 pulse(0 {vdd} {48n - 50p} 100p 100p {tamp - 1n - 100p} {tconv})
+
+* The chip's phase generator holds P1 high and P2 low while PD is high, so that the
+* next stage stops sampling the held outputs.
+Bp1_src p1_src 0 v = max(v(p1_pulse), v(pd_src))
+Bp1e_src p1e_src 0 v = max(v(p1e_pulse), v(pd_src))
+Bp2_src p2_src 0 v = min(v(p2_pulse), {vdd} - v(pd_src))
+Bp2e_src p2e_src 0 v = min(v(p2e_pulse), {vdd} - v(pd_src))
 xp1_a p1_a p1_src vddb 0 sg13g2_inv_1
 xp1_b p1 p1_a vddb 0 sg13g2_inv_4
 xp1e_a p1e_a p1e_src vddb 0 sg13g2_inv_1

@@ -40,6 +40,10 @@ BENCHES = {
     "psrr": [
         ("rejection_db", "dB", 0.01 * 50),
     ],
+    "power_down": [
+        ("down_current_ua", "uA", 0.01 * 1),
+        ("wake_conversions", "", 0),
+    ],
     "tracking": [
         ("h3_dbc", "dBc", 0.01 * 70),
         ("h3_raw_dbc", "dBc", 0.01 * 70),

@@ -47,12 +47,12 @@ def test_other_frequencies_are_not_counted():
 @pytest.mark.parametrize(
     "residue, supply, message",
     [
-        (tone(1e-5)[:-1], tone(1e-2), "need 40"),
-        (tone(1e-5), tone(1e-2)[:-3], "need 40"),
+        (tone(1e-5)[:-1], tone(1e-2), "need 20"),
+        (tone(1e-5), tone(1e-2)[:-3], "need 20"),
         (tone(1e-5)[:10] + [float("nan")] + tone(1e-5)[11:], tone(1e-2), "finite"),
         (tone(1e-5)[:10] + ["x"] + tone(1e-5)[11:], tone(1e-2), "finite"),
-        (tone(1e-5), [1.2] * 40, "no tone"),
-        ([0.1] * 40, tone(1e-2), "no tone component"),
+        (tone(1e-5), [1.2] * 20, "no tone"),
+        ([0.1] * 20, tone(1e-2), "no tone component"),
     ],
 )
 def test_bad_records_fail_clearly(residue, supply, message):
@@ -65,7 +65,7 @@ def test_tone_off_its_bin_fails():
         psrr.tone_amplitude(tone(1e-2), sample_rate=9e6)
 
 
-def sample_log(count=40, first=4, skip=None):
+def sample_log(count=20, first=4, skip=None):
     lines = ["Circuit: psrr"]
     for n in range(count):
         if n == skip:

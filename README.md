@@ -32,6 +32,14 @@ drivers are still schematics. The control logic avemdac_ctrl
 holds the trim code that the chip's loader writes after every reset, and a
 real-number model of the stage serves system simulation.
 
+Between bursts the chip can power the stage down through its PD pin (active high),
+which avemdac_ctrl drives at a conversion boundary. The bias generator then pulls
+every bias and cascode gate to its rail, the VCMX divider and both comparator
+ladders are cut, and the drivers hold the sampling phase, so the outputs rest at
+VCM and DH and DL keep the last decision. The chip stops IBIAS meanwhile. The
+power_down bench reads the current into VDD, VREFP, VREFN, VCM and IBIAS after 2.5 us
+down, and then the conversions until the residue is right again.
+
 ## Results
 
 Every figure below comes from the `signoff run` that .ci/run made of commit
@@ -216,6 +224,8 @@ avemdac_ctrl (rtl/avemdac_ctrl.sv) holds the trim code and the stage code.
 |---|---|---|---|
 | clk | in | 1 | 10 MHz converter clock; a rising edge ends one conversion |
 | rst_n | in | 1 | active low, released synchronously to clk |
+| pd_request | in | 1 | the chip's power-down request, from any clock domain, synchronised by two flops |
+| PD | out | 1 | power-down to the stage, high through reset, moved only at a rising clk edge |
 | trim_we | in | 1 | the loader's write enable, one clock |
 | trim_wdata | in | 6 | stored trim code, bit 0 goes to TRIM0 |
 | TRIM0..TRIM5 | out | 1 each | trim lines to the stage, code 32 after reset |
@@ -228,7 +238,11 @@ avemdac_ctrl (rtl/avemdac_ctrl.sv) holds the trim code and the stage code.
 (1, 0) is corrected to 0. Valid stays low after reset until the loader has
 written, the 20 conversions of the start-up window have passed, and one whole
 conversion has run with the written code. A later write drops valid for one
-conversion. The tester's check after reload is `verify_after_reload` in
+conversion. PD follows pd_request two edges later. While PD is high valid is low
+and the trim code is kept, and after PD falls valid waits the start-up window and
+one whole conversion again, so the first valid code comes 22 conversions after the
+stage wakes. The power_down bench shows the stage back within 5 mV after at most
+three conversions. The tester's check after reload is `verify_after_reload` in
 avemdac/trim.py: the part is reset, the loader writes the stored code, the
 tester reads it back and verifies it with one more conversion.
 

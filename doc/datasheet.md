@@ -77,6 +77,7 @@ or control line, and the switches sit in two rows below the arrays.
 | TRIM0..TRIM5 | digital in | Gain trim code, TRIM0 is the LSB, static during conversion |
 | DH | digital out | High comparator, high when Vin > +100 mV |
 | DL | digital out | Low comparator, high when Vin > -100 mV |
+| PD | digital in | Power-down, active high, changed only at a conversion boundary |
 
 DH and DL are latched when P1 falls and hold until the next P1 falls. The pair
 (DH, DL) reads (0, 0) for D = -1, (0, 1) for D = 0 and (1, 1) for D = +1.
@@ -87,6 +88,8 @@ DH and DL are latched when P1 falls and hold until the next P1 falls. The pair
 |---|---|---|---|
 | clk | in | 1 | 10 MHz converter clock, its rising edge ends a conversion |
 | rst_n | in | 1 | Reset, active low, asserted asynchronously and released synchronously |
+| pd_request | in | 1 | The chip's power-down request, active high, from any clock domain |
+| PD | out | 1 | Power-down to the stage, high through reset |
 | trim_we | in | 1 | Write enable of the loader's register port, one clock |
 | trim_wdata | in | 6 | Stored trim code, bit 0 goes to TRIM0 |
 | TRIM0..TRIM5 | out | 1 each | Trim lines to the stage |
@@ -97,7 +100,7 @@ DH and DL are latched when P1 falls and hold until the next P1 falls. The pair
 
 | Parameter | Default | Meaning |
 |---|---|---|
-| STARTUP_CONVERSIONS | 20 | Conversions after reset before a code may be valid |
+| STARTUP_CONVERSIONS | 20 | Conversions after PD falls before a code may be valid |
 | TRIM_RESET | 32 | Trim code after reset, a gain of exactly two |
 
 The trim register resets to 32 and loses its code at every reset, so the chip's
@@ -106,6 +109,48 @@ decoded as D = 0. valid stays low until the loader has written, the start-up
 window has passed and one whole conversion has run with the written code. A code
 is therefore never flagged valid at the untrimmed gain or while the common-mode
 loops are still settling.
+
+## Power-down
+
+With PD high the stage draws leakage only. The bias generator pulls every bias and
+cascode gate to the rail that turns it off, the VCMX divider and both comparator
+ladders are cut at one end, and the drivers hold the sampling phase whatever P1,
+P1E and P2 do. The outputs therefore rest at VCM through the CMFB's reset switches,
+the comparators stay in reset, and DH and DL keep the last decision. The trim lines
+are not touched.
+
+The chip must stop the current into IBIAS while PD is high. A switch shunts IBIAS
+to VSS, so a source that is still on stays in compliance (under 25 mV at 10 uA),
+but its current then flows. The chip's phase generator should also hold P1 and P1E
+high and P2 low, because a following stage that keeps sampling the held outputs
+draws its charge from VCM, about 2.5 uA at 10 MHz for a 0.5 pF load.
+
+avemdac_ctrl drives PD. A request from the chip passes two flops, so PD rises at
+the second rising clk edge after it, and the code registered at that edge is the
+last valid one. PD falls two edges after the request is released, and valid stays
+low for the start-up window and one more whole conversion, so the first valid code
+is registered 22 clock periods (2.2 us) after PD falls. The trim code is kept
+through power-down and the loader may write it while PD is high. A reset sets PD
+high, so a reset during power-down does not wake the stage.
+
+| Current in power-down | tt | slow_cold | fast_hot | Unit |
+|---|---|---|---|---|
+| VDD | 88.0 | 39.6 | 1076 | nA |
+| VREFP | 5.7 | 12.1 | 0.4 | nA |
+| VREFN | -6.2 | -12.6 | -5.5 | nA |
+| VCM | -4.7 | -3.8 | 736 | nA |
+| IBIAS (source stopped) | 0 | 0 | 0 | nA |
+| Sum of magnitudes (limit 1 uA) | 0.105 | 0.068 | 1.82 | uA |
+| Conversions after PD falls before the residue is within 5 mV | 3 | 3 | 2 | |
+
+A negative current flows out of the pin. The currents are averaged over the last
+four conversions of 2.5 us in power-down. They come from `signoff sim
+signoff/avemdac.toml power_down` at each corner, with the core and the capacitor
+network extracted and the other blocks from their schematics. At fast_hot the sum
+misses the 1 uA limit, because the sg13_lv devices leak about 9 nA per um at 105 C
+(design note "Current in power-down above 1 uA at fast_hot"). The wake-up count
+includes the ladder taps, which have drifted to the ends of their cut ladders and
+recharge with a time constant of about one conversion.
 
 ## Operating conditions
 
