@@ -69,12 +69,11 @@ build/extracted/avemdac_amp_merged.spice: $(AMP_SCHEMATIC)
 # the capacitor network's script reads its sizes from the schematic
 build/gds/avemdac_capnet.gds build/extracted/avemdac_capnet_merged.spice: design/avemdac_capnet.sp
 
-# generates doc/avemdac_amp.png and doc/avemdac_capnet.png from the layouts
-layout-png: build/gds/avemdac_amp.gds doc/avemdac_capnet.png
-	$(KLAYOUT) -r layout/avemdac_amp_png.py
+# generates doc/BLOCK.png for every drawn block from its layout
+layout-png: $(DRAWN:%=doc/%.png)
 
-doc/avemdac_capnet.png: build/gds/avemdac_capnet.gds layout/avemdac_capnet_png.py
-	$(KLAYOUT) -r layout/avemdac_capnet_png.py
+doc/%.png: build/gds/%.gds layout/png.py
+	$(KLAYOUT) -rd block=$* -r layout/png.py
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
