@@ -2,25 +2,19 @@
 
 import os
 import re
+import sys
 
 import klayout.db as db
+
+sys.path.insert(0, os.path.join(os.getcwd(), "layout"))
+from kit import (ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5, MIM, NWELL, PSD,
+                 TOPMETAL1, TOPMETAL2, TOPVIA1, TOPVIA2, VIA1, VIA2, VIA3, VIA4, VMIM, Kit, fmt, snap)
 
 SCHEMATIC = "design/avemdac_capnet.sp"
 OUT = "build/gds/avemdac_capnet.gds"
 
-# layers (layer, datatype)
-ACTIV, GATPOLY, CONT, METAL1, PSD, NWELL = (1, 0), (5, 0), (6, 0), (8, 0), (14, 0), (31, 0)
-VIA1, METAL2, VIA2, METAL3, VIA3, METAL4 = (19, 0), (10, 0), (29, 0), (30, 0), (49, 0), (50, 0)
-VIA4, METAL5, TOPVIA1, TOPMETAL1, TOPVIA2, TOPMETAL2 = (66, 0), (67, 0), (125, 0), (126, 0), (133, 0), (134, 0)
-MIM, VMIM = (36, 0), (129, 0)
 PIN = {METAL3: (30, 2), METAL4: (50, 2), TOPMETAL2: (134, 2)}
 TEXT = {METAL3: (30, 25), METAL4: (50, 25), TOPMETAL2: (134, 25)}
-
-# metal stack, the pad of each metal and the via to the next one up
-METALS = [METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1, TOPMETAL2]
-VIAS = [VIA1, VIA2, VIA3, VIA4, TOPVIA1, TOPVIA2]
-PAD = {METAL1: 0.4, METAL2: 0.4, METAL3: 0.4, METAL4: 0.4, METAL5: 0.7, TOPMETAL1: 1.9, TOPMETAL2: 2.0}
-VIA_SIZE = {VIA1: 0.19, VIA2: 0.19, VIA3: 0.19, VIA4: 0.19, TOPVIA1: 0.42, TOPVIA2: 0.9}
 
 # routing in um
 TRACK = 0.6
@@ -86,93 +80,8 @@ layout.technology_name = "sg13g2"
 top = layout.create_cell("avemdac_capnet")
 
 
-def layer(spec):
-    return layout.layer(*spec)
-
-
-def box(cell, spec, x0, y0, x1, y1):
-    x0, y0, x1, y1 = (snap(value) for value in (x0, y0, x1, y1))
-    cell.shapes(layer(spec)).insert(db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
-
-
-def square(cell, spec, x, y, size):
-    x, y = snap(x), snap(y)
-    box(cell, spec, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-
-def snap(value):
-    return round(round(value / 0.005) * 0.005, 3)
-
-
-def fmt(value):
-    return "%gu" % value
-
-
-def stack(cell, x, y, low, high):
-    """Pads and vias from metal low up to metal high at one point."""
-    first, last = METALS.index(low), METALS.index(high)
-    for metal in METALS[first:last + 1]:
-        square(cell, metal, x, y, PAD[metal])
-    for via in VIAS[first:last]:
-        square(cell, via, x, y, VIA_SIZE[via])
-
-
-def shapes_of(cell, spec):
-    region = db.Region(cell.begin_shapes_rec(layer(spec)))
-    return sorted((poly.bbox().to_dtype(layout.dbu) for poly in region.merged().each()),
-                  key=lambda b: b.left)
-
-
-# transistors
-pieces = {}
-
-
-def piece(kind, width, length, fingers):
-    """A kit transistor with its gate joined above, upper strips joined above that and lower strips below."""
-    key = (kind, width, length, fingers)
-    if key in pieces:
-        return pieces[key]
-    device = layout.create_cell(kind, "SG13_dev", {"w": fmt(width), "l": fmt(length), "ng": fingers})
-    cell = layout.create_cell("%s_w%g_l%g_ng%d" % (kind, width, length, fingers))
-    cell.insert(db.CellInstArray(device.cell_index(), db.Trans()))
-    active = db.Region(device.begin_shapes_rec(layer(ACTIV))).bbox().to_dtype(layout.dbu)
-    strips = shapes_of(device, METAL1)
-    gates = shapes_of(device, GATPOLY)
-    height = active.top
-
-    # gate bar and its contact on the left
-    bar = (height + 0.10, height + 0.50)
-    box(cell, GATPOLY, -0.75, bar[0], gates[-1].right, bar[1])
-    gate_y = (bar[0] + bar[1]) / 2
-    square(cell, CONT, -0.54, gate_y, 0.16)
-    square(cell, METAL1, -0.54, gate_y, 0.36)
-    square(cell, VIA1, -0.54, gate_y, 0.19)
-    square(cell, METAL2, -0.54, gate_y, WIRE)
-
-    uppers, lowers = strips[1::2], strips[0::2]
-    upper_y = height + 0.85
-    for strip in uppers:
-        box(cell, METAL1, strip.left, strip.top - 0.01, strip.right, upper_y + 0.15)
-    upper_x = uppers[len(uppers) // 2].center().x
-    box(cell, METAL1, min(uppers[0].left, upper_x - 0.2), upper_y - 0.15,
-        max(uppers[-1].right, upper_x + 0.2), upper_y + 0.15)
-    square(cell, VIA1, upper_x, upper_y, 0.19)
-    square(cell, METAL2, upper_x, upper_y, WIRE)
-
-    lower_y = -0.55
-    for strip in lowers:
-        box(cell, METAL1, strip.left, lower_y - 0.15, strip.right, strip.bottom + 0.01)
-    lower_x = lowers[len(lowers) // 2].center().x
-    box(cell, METAL1, min(lowers[0].left, lower_x - 0.2), lower_y - 0.15,
-        max(lowers[-1].right, lower_x + 0.2), lower_y + 0.15)
-    square(cell, VIA1, lower_x, lower_y, 0.19)
-    square(cell, METAL2, lower_x, lower_y, WIRE)
-
-    result = {"cell": cell, "left": -0.75, "right": active.right, "top": upper_y + 0.15,
-              "active": active, "gate": (-0.54, gate_y), "upper": (upper_x, upper_y),
-              "lower": (lower_x, lower_y)}
-    pieces[key] = result
-    return result
+kit = Kit(layout)
+layer, box, square, stack, shapes_of, piece = kit.layer, kit.box, kit.square, kit.stack, kit.shapes_of, kit.piece
 
 
 def device_piece(name):
