@@ -2,8 +2,13 @@
 
 import math
 import os
+import sys
 
 import klayout.db as db
+
+sys.path.insert(0, os.path.join(os.getcwd(), "layout"))
+from kit import (ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5, NWELL, PSD,
+                 TOPMETAL1, TOPVIA1, VIA1, VIA2, VIA3, VIA4, Kit, fmt, snap)
 
 # device sizes (type, total w in um, l in um, fingers), as in design/
 SIZES = {
@@ -241,10 +246,6 @@ GUARDED = ["input", "bn", "bp"]
 
 OUT = "build/gds/avemdac_amp.gds"
 
-# layers (layer, datatype)
-ACTIV, GATPOLY, CONT, METAL1, PSD, NWELL = (1, 0), (5, 0), (6, 0), (8, 0), (14, 0), (31, 0)
-VIA1, METAL2, VIA2, METAL3, VIA3, METAL4 = (19, 0), (10, 0), (29, 0), (30, 0), (49, 0), (50, 0)
-VIA4, METAL5, TOPVIA1, TOPMETAL1 = (66, 0), (67, 0), (125, 0), (126, 0)
 PIN = {METAL3: (30, 2), METAL4: (50, 2)}
 TEXT = {METAL3: (30, 25), METAL4: (50, 25)}
 
@@ -261,98 +262,22 @@ layout.technology_name = "sg13g2"
 top = layout.create_cell("avemdac_amp")
 
 
-def layer(spec):
-    return layout.layer(*spec)
-
-
-def box(cell, spec, x0, y0, x1, y1):
-    cell.shapes(layer(spec)).insert(db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
-
-
-def square(cell, spec, x, y, size):
-    box(cell, spec, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-
-def snap(value):
-    return round(value / 0.005) * 0.005
-
-
-def fmt(value):
-    return "%gu" % value
-
-
-def shapes_of(cell, spec):
-    region = db.Region(cell.begin_shapes_rec(layer(spec)))
-    return sorted((poly.bbox().to_dtype(layout.dbu) for poly in region.merged().each()),
-                  key=lambda b: b.left)
-
-
-# one piece: a kit transistor with its gate joined above, drains joined
-# above that, and sources joined below
-pieces = {}
+kit = Kit(layout)
+layer, box, square, shapes_of = kit.layer, kit.box, kit.square, kit.shapes_of
 
 
 def piece(kind, width, length, fingers):
-    key = (kind, width, length, fingers)
-    if key in pieces:
-        return pieces[key]
-    device = layout.create_cell(kind, "SG13_dev",
-                                {"w": fmt(width), "l": fmt(length), "ng": fingers})
-    cell = layout.create_cell("%s_w%g_l%g_ng%d" % (kind, width, length, fingers))
-    cell.insert(db.CellInstArray(device.cell_index(), db.Trans()))
-    active = db.Region(device.begin_shapes_rec(layer(ACTIV))).bbox().to_dtype(layout.dbu)
-    strips = shapes_of(device, METAL1)
-    gates = shapes_of(device, GATPOLY)
-    height = active.top
-
-    # gate bar and its contact on the left
-    bar = (height + 0.10, height + 0.50)
-    box(cell, GATPOLY, -0.75, bar[0], gates[-1].right, bar[1])
-    gate_y = (bar[0] + bar[1]) / 2
-    square(cell, CONT, -0.54, gate_y, 0.16)
-    square(cell, METAL1, -0.54, gate_y, 0.36)
-    square(cell, VIA1, -0.54, gate_y, 0.19)
-    square(cell, METAL2, -0.54, gate_y, WIRE)
-
-    # drains up, sources down
-    drains = strips[1::2]
-    sources = strips[0::2]
-    drain_y = height + 0.85
-    for strip in drains:
-        box(cell, METAL1, strip.left, strip.top - 0.01, strip.right, drain_y + 0.15)
-    drain_x = drains[len(drains) // 2].center().x
-    box(cell, METAL1, min(drains[0].left, drain_x - 0.2), drain_y - 0.15,
-        max(drains[-1].right, drain_x + 0.2), drain_y + 0.15)
-    square(cell, VIA1, drain_x, drain_y, 0.19)
-    square(cell, METAL2, drain_x, drain_y, WIRE)
-
-    source_y = -0.55
-    for strip in sources:
-        box(cell, METAL1, strip.left, source_y - 0.15, strip.right, strip.bottom + 0.01)
-    source_x = sources[len(sources) // 2].center().x
-    box(cell, METAL1, min(sources[0].left, source_x - 0.2), source_y - 0.15,
-        max(sources[-1].right, source_x + 0.2), source_y + 0.15)
-    square(cell, VIA1, source_x, source_y, 0.19)
-    square(cell, METAL2, source_x, source_y, WIRE)
-
-    result = {
-        "cell": cell,
-        "left": -0.75,
-        "right": active.right,
-        "top": drain_y + 0.15,
-        "active": active,
-        "gate": (-0.54, gate_y),
-        "drain": (drain_x, drain_y),
-        "source": (source_x, source_y),
-    }
-    pieces[key] = result
+    """A kit transistor from the shared helpers, its upper strips the drains and its lower ones the sources."""
+    result = kit.piece(kind, width, length, fingers)
+    result.setdefault("drain", result["upper"])
+    result.setdefault("source", result["lower"])
     return result
 
 
 def cap_cell(size):
     key = ("cmim", size)
-    if key in pieces:
-        return pieces[key]
+    if key in kit.pieces:
+        return kit.pieces[key]
     device = layout.create_cell("cmim", "SG13_dev", {"w": fmt(size), "l": fmt(size)})
     cell = layout.create_cell("cmim_%g" % size)
     cell.insert(db.CellInstArray(device.cell_index(), db.Trans()))
@@ -379,7 +304,7 @@ def cap_cell(size):
         "toppin": (pad_x, pad_y),
         "bottompin": (bottom_x, bottom_y),
     }
-    pieces[key] = result
+    kit.pieces[key] = result
     return result
 
 
