@@ -8,7 +8,8 @@ import klayout.db as db
 
 sys.path.insert(0, os.path.join(os.getcwd(), "layout"))
 from kit import (ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5, MIM, NWELL, PSD,
-                 TOPMETAL1, TOPMETAL2, TOPVIA1, TOPVIA2, VIA1, VIA2, VIA3, VIA4, VMIM, Kit, fmt, snap)
+                 TOPMETAL1, TOPMETAL2, TOPVIA1, TOPVIA2, VIA1, VIA2, VIA3, VIA4, VMIM, Kit, fmt, read_schematic,
+                 snap)
 
 SCHEMATIC = "design/avemdac_capnet.sp"
 OUT = "build/gds/avemdac_capnet.gds"
@@ -44,30 +45,7 @@ TRIM_MAP = [
 MAIN_MAP = ["SFfS", "FSSF"]
 
 
-# schematic
-def read_schematic(path):
-    text = open(path).read()
-    body = re.search(r"^\.subckt avemdac_capnet(.*?)^\.ends", text, re.S | re.M).group(1)
-    lines = []
-    for line in body.splitlines():
-        line = line.split("$")[0].rstrip()
-        if line.startswith("+"):
-            lines[-1] += " " + line[1:]
-        elif line.strip() and not line.startswith("*"):
-            lines.append(line)
-    ports = lines[0].split()
-    devices = {}
-    for line in lines[1:]:
-        words = line.split()
-        values = dict(word.split("=") for word in words if "=" in word)
-        sizes = {key: float(values[key].rstrip("u")) for key in ("w", "l") if key in values}
-        sizes["ng"] = int(values.get("ng", 1))
-        nets = [word for word in words[1:] if "=" not in word]
-        devices[words[0]] = {"nets": nets[:-1], "model": nets[-1], **sizes}
-    return ports, devices
-
-
-PORTS, DEVICES = read_schematic(SCHEMATIC)
+PORTS, DEVICES = read_schematic(SCHEMATIC, "avemdac_capnet")
 
 
 def n_side(name):
