@@ -329,7 +329,7 @@ signoff/pending.
      - ``power_down`` at every corner (rows power_down_current_tt,
        power_down_current and wake_up): 0.105, 0.068 and 1.82 uA at tt,
        slow_cold and fast_hot, with 6 to 13 nA into each reference line, and 3,
-       3 and 2 conversions to wake, from ``signoff sim`` of each corner. The sum
+       3 and 2 conversions to wake, in the CI run of 3c76293. The sum
        misses 1 uA at fast_hot through device leakage and stands in
        signoff/pending (design note "Current in power-down above 1 uA at
        fast_hot"). The planted fault vcmx_divider_not_cut reads 20.2 uA at tt.

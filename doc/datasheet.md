@@ -144,9 +144,9 @@ high, so a reset during power-down does not wake the stage.
 | Conversions after PD falls before the residue is within 5 mV | 3 | 3 | 2 | |
 
 A negative current flows out of the pin. The currents are averaged over the last
-four conversions of 2.5 us in power-down. They come from `signoff sim
-signoff/avemdac.toml power_down` at each corner, with the core and the capacitor
-network extracted and the other blocks from their schematics. At fast_hot the sum
+four conversions of 2.5 us in power-down. They come from the power_down bench in
+the CI run of commit 3c76293, with the core and the capacitor network extracted and
+the other blocks from their schematics. At fast_hot the sum
 misses the 1 uA limit, because the sg13_lv devices leak about 9 nA per um at 105 C
 (design note "Current in power-down above 1 uA at fast_hot"). The wake-up count
 includes the ladder taps, which have drifted to the ends of their cut ladders and

@@ -4,8 +4,8 @@
 
 The first power-down bench read 2.8 uA at tt and 6.2 uA at fast_hot, summed over
 VDD, VREFP, VREFN, VCM and IBIAS. Most of it (2.7 uA at tt) came out of VCM. After
-the fixes below, tt reads 0.07 uA and slow_cold 0.07 uA, but fast_hot still reads
-1.82 uA. The row power_down_current stands in signoff/pending.
+the fixes below, tt reads 0.10 uA and slow_cold 0.07 uA in the CI run of 3c76293,
+but fast_hot still reads 1.82 uA. The row power_down_current stands in signoff/pending.
 
 ## Cause
 
@@ -42,5 +42,5 @@ point with PD high (1.74 uA).
 What is left is the leakage of the devices themselves. It could only be cut with a
 thick-oxide header on the drive's supply and by releasing the outputs from VCM,
 which changes the drawn core and leaves the outputs undefined, so the row stays
-unmet at fast_hot with its best figure. tt and slow_cold meet it more than ten times
+unmet at fast_hot with its best figure. tt and slow_cold meet it about ten times
 over.
