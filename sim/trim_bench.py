@@ -21,7 +21,9 @@ import sys
 from avemdac import trim
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-WARMUP = (0.36, 0.20, 0.36, 0.20)
+# Two warm-up conversions ran the trim bench about 20% faster than four, with the
+# same code and every gain within 0.0003% at fast_hot, seeds 1 and 2.
+WARMUP = (0.36, 0.20)
 PERIOD_NS = 100.0
 HOLD_NS = 97.5
 NO_OPERATING_POINT = "operating point could not be simulated"

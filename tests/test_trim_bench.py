@@ -12,6 +12,13 @@ HELD = (CASES / "trim_held.log").read_text()
 LAW = (CASES / "trim_law.log").read_text()
 NO_OPERATING_POINT = (CASES / "trim_no_operating_point.log").read_text()
 
+
+# The case logs were recorded with four warm-up conversions, so their first measured
+# conversion is number 4.
+@pytest.fixture(autouse=True)
+def recorded_warmup(monkeypatch):
+    monkeypatch.setattr(trim_bench, "WARMUP", (0.36, 0.20, 0.36, 0.20))
+
 SLOW_COLD = """* slow_cold sample 3
 .lib /kit/cornerMOSlv.lib mos_ss_mismatch
 .lib /kit/cornerMOShv.lib mos_ss_mismatch
