@@ -47,13 +47,13 @@ steps:
 # so a bench rebuilds them only after a layout script or a schematic changed.
 .PHONY: layout layout-png extracted
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
-DRAWN := avemdac_amp avemdac_capnet
+DRAWN := avemdac_amp avemdac_capnet avemdac_comparator avemdac_bias avemdac_drive
 AMP_SCHEMATIC := design/avemdac_amp.sp design/avemdac_ota.sp design/avemdac_booster_n.sp \
   design/avemdac_booster_p.sp design/avemdac_cmfb.sp
 
 layout: $(DRAWN:%=build/gds/%.gds)
 
-build/gds/%.gds: layout/%.py
+build/gds/%.gds: layout/%.py layout/kit.py
 	$(KLAYOUT) -r $<
 
 # The extraction runs from a configuration of its own, because the blocks' signoff
@@ -66,8 +66,11 @@ build/extracted/%_merged.spice: build/gds/%.gds design/%.sp layout/extract.toml 
 
 build/extracted/avemdac_amp_merged.spice: $(AMP_SCHEMATIC)
 
-# the capacitor network's script reads its sizes from the schematic
+# the other scripts read their sizes from the schematics
 build/gds/avemdac_capnet.gds build/extracted/avemdac_capnet_merged.spice: design/avemdac_capnet.sp
+build/gds/avemdac_comparator.gds build/extracted/avemdac_comparator_merged.spice: design/avemdac_comparator.sp
+build/gds/avemdac_bias.gds build/extracted/avemdac_bias_merged.spice: design/avemdac_bias.sp
+build/gds/avemdac_drive.gds build/extracted/avemdac_drive_merged.spice: design/avemdac_drive.sp
 
 # generates doc/BLOCK.png for every drawn block from its layout
 layout-png: $(DRAWN:%=doc/%.png)

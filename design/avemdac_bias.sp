@@ -82,11 +82,4 @@ XMgnnoff GNN PD VSS VSS sg13_lv_nmos w=0.3u l=0.5u $ as XMgnpoff
 XMgppoff GPP PDB VDD VDD sg13_lv_pmos w=0.3u l=0.5u $ as XMgnpoff
 XMgpnoff GPN PDB VDD VDD sg13_lv_pmos w=0.3u l=0.5u $ as XMgnpoff
 
-* wiring to the amplifier
-Cwvbp VBP VSS 20f $ wire estimate
-Cwvbpc VBPC VSS 20f $ wire estimate
-Cwvbn VBN VSS 20f $ wire estimate
-Cwvbnc VBNC VSS 20f $ wire estimate
-Cwvcmx VCMX VSS 30f $ wire estimate
-
 .ends avemdac_bias

@@ -69,11 +69,4 @@ XM22 QB Q VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ minimum
 XM23 QBSTACK SETL VDD VDD sg13_lv_pmos w=2u l=0.13u $ wide, two in series
 XM24 QB Q QBSTACK VDD sg13_lv_pmos w=2u l=0.13u $ wide, two in series
 
-* latch routing
-CWDN DN VSS 2f $ wire estimate
-CWDP DP VSS 2f $ wire estimate
-CWXL XL VSS 2f $ wire estimate
-CWXR XR VSS 2f $ wire estimate
-CWTAIL TAIL VSS 2f $ wire estimate
-
 .ends avemdac_comparator

@@ -88,20 +88,6 @@ XTZB4 TZB4 TZ4 VDD VSS drive_inv wn=0.5u wp=1u $ minimum, static
 XTZ5 TZ5 TRIM5 VDD VSS drive_inv wn=0.5u wp=1u $ minimum, static
 XTZB5 TZB5 TZ5 VDD VSS drive_inv wn=0.5u wp=1u $ minimum, static
 
-* routing to the capacitor network
-CWP1D P1D VSS 10f $ wire estimate
-CWP1DB P1DB VSS 10f $ wire estimate
-CWP1ED P1ED VSS 10f $ wire estimate
-CWP2D P2D VSS 10f $ wire estimate
-CWP2DB P2DB VSS 10f $ wire estimate
-CWCLKC CLKC VSS 10f $ wire estimate
-CWSP SP VSS 5f $ wire estimate
-CWSPB SPB VSS 5f $ wire estimate
-CWSZ SZ VSS 5f $ wire estimate
-CWSZB SZB VSS 5f $ wire estimate
-CWSN SN VSS 5f $ wire estimate
-CWSNB SNB VSS 5f $ wire estimate
-
 .ends avemdac_drive
 
 * gates of the drive block, all at the shortest length for speed

@@ -2,9 +2,10 @@
 .include sim/fixture.sp
 .include design/avemdac.sp
 
-* blocks for a configuration that supplies only the capacitor network; the models
-* configuration drops these copies and supplies its own
+* every block, for a configuration that supplies only one of them; signoff drops the
+* copies of the blocks that a configuration supplies
 .include design/avemdac_amp.sp
+.include design/avemdac_capnet.sp
 .include design/avemdac_comparator.sp
 .include design/avemdac_bias.sp
 .include design/avemdac_drive.sp

@@ -1,6 +1,14 @@
 * avemdac start-up bench: every source and node from zero, VDD ramped in 1 us
 .include sim/fixture.sp
 .include design/avemdac.sp
+
+* every block, for a configuration that supplies only one of them; signoff drops the
+* copies of the blocks that a configuration supplies
+.include design/avemdac_amp.sp
+.include design/avemdac_capnet.sp
+.include design/avemdac_comparator.sp
+.include design/avemdac_bias.sp
+.include design/avemdac_drive.sp
 .param ramped=1 tramp=1u
 
 vdd vdd 0 pwl(0 0 1u {vdd})

@@ -14,17 +14,17 @@ and the bias generator take the two columns beside the core.
  590 +------------+                                      +------------------+
      | comparator |                                      |                  |
      | high       |        avemdac_amp                   |  comparator low  |
-     | 85 x 140   |        110 x 307                     |  85 x 140        |
+     | 69 x 135   |        110 x 307                     |  69 x 135        |
  440 +------------+        (mirror axis x = 150)         +------------------+
      | bias       |                                      |  VCM and VREF    |
-     | 85 x 120   |                                      |  decoupling      |
+     | 84 x 138   |                                      |  decoupling      |
  283 +------------+--------+-------XP--XN-------+--------+------------------+
      |                     avemdac_capnet                                   |
      |                     282 x 152, mirrored about x = 150                |
  125 +----------------------------------------------------------------------+
      | VREFP, VCM, VREFN straps, TopMetal1, 6 um each                       |
  100 +----------------------------------------------------------------------+
-     |                     avemdac_drive 282 x 60                           |
+     |                     avemdac_drive 265 x 54                           |
   30 +----------------------------------------------------------------------+
      | VSS strap, TopMetal2, 10 um; phase, trim, PD, DH, DL pins below      |
    0 +----------------------------------------------------------------------+
@@ -37,12 +37,14 @@ and the bias generator take the two columns beside the core.
 |---|---|---|---|
 | avemdac_capnet | 282.2 x 151.7, drawn | (9, 125) | XP, XN on the top edge at the axis, to the core; switch gates on the bottom edge, to the drivers; INP, INN, OUTP, OUTN on the side edges |
 | avemdac_amp | 110.1 x 306.9, drawn | (95, 290) | XP, XN at the bottom, OUTP, OUTN down each side to the network, bias and cascode-gate nets on the left edge, P1D, P1DB, P2D, P2DB at the bottom outer corners |
-| avemdac_comparator, twice | 85 x 140, estimate | (5, 445) and (210, 445) | INP, INN and the reference ends on the outer edge, CLK, PD, PDB and Q on the bottom edge |
-| avemdac_bias | 85 x 120, estimate | (5, 290) | VBP, VBPC, VBN, VBNC, CMC and GNP to GPN on the right edge, to the core; VCMX and IBIAS on the bottom edge |
-| avemdac_drive | 282 x 60, estimate | (9, 35) | every line to the network on the top edge, in the order of the network's switch columns; P1, P1E, P2, TRIM0 to TRIM5, PD, DH, DL on the bottom edge; CLKC, PD and PDB at the left and right ends |
+| avemdac_comparator, twice | 69.0 x 134.7, drawn | (5, 445) and (226, 445), the second one mirrored | INP, INN, VREFP and VREFN on the outer edge, CLK, PD, PDB, Q and QB on the bottom edge |
+| avemdac_bias | 83.9 x 138.2, drawn | (5, 290) | VBP, VBPC, VBN, VBNC, CMC and GNP to GPN on the right edge, each beside a VDD or VSS track, to the core; VCMX, IBIAS, PD and PDB on the bottom edge |
+| avemdac_drive | 265.5 x 54.1, drawn | (17, 40) | every line to the network on the top edge, in the left-to-right order of the network's switch columns (TZB0 TZ0 TAB0 TA0 TSB0 TS0 for bit 0 to bit 5, then P2DB P1ED P1DB SZB SNB P2D SPB P1D SZ SN SP); P1, P1E, P2, TRIM0 to TRIM5, PD, DH, DL on the bottom edge; CLKC at the left end and PDB at the right end |
 
-The sizes of the comparators, the bias generator and the drivers are estimates
-until they are drawn. Each drawn block replaces its row here with its real size.
+Every block is now drawn at the size given. The drivers' lines keep the network's
+order but not its spacing (the network's inputs span about 126 um, the drivers'
+outputs 248 um), so they jog once between the two blocks. The bias generator came
+out taller than planned and ends at y = 428, below the high comparator.
 
 ## Nets between the blocks
 
