@@ -339,7 +339,7 @@ def levels_deck(run_levels, code):
 
 
 def held_residues(name, text, run_levels):
-    return [r.residue for r in trim_bench.held_readings(name, text, list(run_levels))]
+    return [r.residue for r in trim_bench.held_readings(name, text, list(run_levels), first=len(WARMUP))]
 
 
 # runs

@@ -204,13 +204,16 @@ class Conversions:
         return {code: readings[k * count:(k + 1) * count] for k, code in enumerate(codes)}
 
 
-def held_readings(name, output, inputs):
+def held_readings(name, output, inputs, first=None):
+    """Held residues of the conversions from first on (after this bench's warm-up by default)."""
+    if first is None:
+        first = len(WARMUP)
     held = {}
     for line in output.splitlines():
         match = HELD.match(line.strip())
         if match:
             held[int(match.group(1))] = (float(match.group(2)), float(match.group(3)))
-    expected = range(len(WARMUP), len(WARMUP) + len(inputs))
+    expected = range(first, first + len(inputs))
     missing = [k for k in expected if k not in held]
     if missing:
         raise BenchError(f"{name}: no held residue for conversions {missing}")

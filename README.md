@@ -25,10 +25,15 @@ speed of a single pole. The interstage gain is trimmed in production through a
                 (own ladder at VCM +- Vref/8)     (phase buffers, decode, drivers)
 ```
 
-The amplifier core avemdac_amp (layout/avemdac_amp.py) and the capacitor network
-avemdac_capnet (layout/avemdac_capnet.py) are drawn, and each passes the kit's DRC,
-LVS and a capacitance-only extraction. The comparators, the bias generator and the
-drivers are still schematics. The control logic avemdac_ctrl
+All five blocks are drawn: the amplifier core avemdac_amp, the capacitor network
+avemdac_capnet, the comparator avemdac_comparator (used twice), the bias generator
+avemdac_bias and the drivers avemdac_drive, each by its own script in layout/, and
+each passes the kit's DRC, LVS and a capacitance-only extraction. Every bench of
+the stage simulates the extracted core and network. The other three blocks are
+judged extracted by their own configurations, but the stage benches still take
+them from their schematics, because with their extractions several mismatch seeds
+found no operating point (design note "Mismatch seeds without an operating point
+with the drawn blocks extracted"). doc/floorplan.md places the blocks in the macro. The control logic avemdac_ctrl
 holds the trim code that the chip's loader writes after every reset, and a
 real-number model of the stage serves system simulation.
 
@@ -173,6 +178,14 @@ from the code that avemdac_ctrl gives.
 | Trim nodes T | 36.0 fF each (estimate 10 fF) |
 | Bottom plates of Cs and Cf | 90.0 and 62.4 fF on each side (estimate 4 fF) |
 | Largest gap between a P and an N net of the core | 1.4 fF (tests/test_core_symmetry.py, 5% or 2 fF) |
+| avemdac_comparator.area_um2 | 9286 um2 (69.0 um by 134.7 um) |
+| avemdac_comparator.wiring_fF | 380 fF of extracted wiring capacitance (the schematic's estimates were 10 fF) |
+| avemdac_bias.area_um2 | 11598 um2 (83.9 um by 138.2 um) |
+| avemdac_bias.wiring_fF | 609 fF (estimates 110 fF) |
+| avemdac_drive.area_um2 | 14348 um2 (265.5 um by 54.1 um) |
+| avemdac_drive.wiring_fF | 1295 fF (estimates 90 fF) |
+| Comparator latch nodes | DN 16.8 and DP 16.8 fF, XL 18.5 and XR 18.4 fF, CLK into XL and XR 0.24 and 0.23 fF |
+| Bias lines to the core | VBP 107, VBN 93, VBPC 91, VBNC 81 fF (estimates 20 fF each) |
 
 The two halves of the core are routed as mirror images about its axis, and each
 bias line keeps a supply track between itself and the signal tracks. In the
@@ -184,6 +197,19 @@ summing nodes leave the top edge between VSS shields. The node capacitances come
 from layout/wiring.py on Magic's extraction, and the areas and totals from the
 configurations of the same CI run.
 
+The comparator's ladder is one row of ten equal rppd units with a dummy at each
+end, its power-down gate at the VREFP end and the two tap capacitors beside the
+taps. The latch is drawn in four rows mirrored about its axis inside a substrate
+ring, with each input device split in two and placed common-centroid with its
+partner, and CLK comes up outside the ring, away from the taps. In the bias
+generator the three copies of the bench current are interdigitated in one row, the
+PMOS replicas in one row with their cascodes in the next, and the VCMX divider is
+four matched rhigh units between dummies; its nine lines to the core leave the right
+edge, each beside a supply track. The drivers are one row of full-custom gates,
+NMOS below and PMOS above, with every line to the network on the top edge in the
+order of the network's switch columns. The node figures come from the merged
+extractions of the blocks' own configurations.
+
 On the first extraction of the network code 32 sat 0.05 to 0.08% below a gain of
 two and code 0 reached only +0.99% against two, so Cc was widened from 3.9 to
 3.98 um and Cf's short unit shortened by 1.0 fF (capacitor arithmetic in
@@ -193,7 +219,13 @@ design/avemdac_capnet.sp). The mean trim step is now about 0.034%.
 
 ![avemdac_capnet layout](doc/avemdac_capnet.png)
 
-Both pictures are made by `make layout-png`.
+![avemdac_comparator layout](doc/avemdac_comparator.png)
+
+![avemdac_bias layout](doc/avemdac_bias.png)
+
+![avemdac_drive layout](doc/avemdac_drive.png)
+
+All five pictures are made by `make layout-png`.
 
 ### Other runs
 
@@ -201,8 +233,9 @@ Both pictures are made by `make layout-png`.
 corner ranges, outside CI, and writes doc/crossings.md. `make steps` compares
 each transient bench at its step with a 0.1 ns run and writes
 doc/time-steps.md. The tables in both files name the commit they ran on. Neither was
-repeated after the core's halves were mirrored, the CMFB was resized or the
-network was drawn. The psrr bench's step was chosen again on the drawn network
+repeated after the core's halves were mirrored, the CMFB was resized, the network
+was drawn, the power-down mode was added or the other three blocks were drawn, so
+both files describe an older design. The psrr bench's step was chosen again on the drawn network
 (design note "Supply-rejection step on the drawn capacitor network").
 
 ### Listed misses
@@ -285,8 +318,8 @@ here rather than in signoff/pending.
 and CPU time. It needs the `signoff` command, a tool that the project needs and
 that is installed on the project's machines. signoff simulates every bench at
 every corner, checks the drawn blocks' DRC, LVS and extraction, and judges each
-figure against the specification's limits in signoff/avemdac.limits.toml,
-signoff/avemdac_amp.limits.toml and signoff/avemdac_capnet.limits.toml. Only its last line `SIGNOFF PASS` means signed
+figure against the specification's limits in the locked limits files signoff/*.limits.toml, one for
+the stage and one for each drawn block. Only its last line `SIGNOFF PASS` means signed
 off. `SIGNOFF OPEN` means that everything that failed is listed in
 signoff/pending, which `make test` prints.
 
@@ -294,9 +327,9 @@ Other targets:
 
 | Target | What it does |
 |---|---|
-| `make layout` | draws build/gds/avemdac_amp.gds and build/gds/avemdac_capnet.gds (never committed) |
-| `make extracted` | Magic's extraction of both drawn blocks and their merged netlists in build/extracted, rebuilt only after a layout script or a schematic changed |
-| `make layout-png` | remakes doc/avemdac_amp.png and doc/avemdac_capnet.png |
+| `make layout` | draws the five blocks into build/gds (never committed) |
+| `make extracted` | Magic's extraction of the five blocks and their merged netlists in build/extracted, rebuilt only after a layout script or a schematic changed |
+| `make layout-png` | remakes the five layout pictures in doc/ |
 | `make crossings` | the crossing runs and doc/crossings.md |
 | `make steps` | the time-step comparison and doc/time-steps.md |
 | `make devices` | remakes doc/devices.md from the device sweep |
@@ -311,7 +344,7 @@ Other targets:
 | Folder | Contents |
 |---|---|
 | design/ | One subcircuit a block; avemdac.sp is the top level |
-| layout/ | The layout scripts of the core and the capacitor network, their pictures, the extraction configuration and the finger merge |
+| layout/ | One layout script a block, the shared kit helpers, the picture script, the extraction configuration and the finger merge |
 | sim/ | The fixture, the benches (plain ngspice decks) and the Python bench steps |
 | model/ | The real-number model of the stage and its Icarus testbenches |
 | rtl/, tb/ | avemdac_ctrl and its self-checking bench and reset test |

@@ -37,10 +37,10 @@ DAC step is not shortened by the reference impedance.
 Comparator offset up to 100 mV is corrected by the back end, but gain error is not,
 which is why the stage carries its own trim.
 
-The amplifier core avemdac_amp and the capacitor network avemdac_capnet are drawn
-(layout pictures below), and every bench that contains them simulates their
-extracted netlists. The comparators, the bias and the drivers are still schematics
-with estimated wire loads.
+All five blocks are drawn (layout pictures below). Every bench of the stage
+simulates the extracted core and network, and the comparators, the bias generator
+and the drivers are judged extracted in their own configurations. doc/floorplan.md
+places the blocks in the macro.
 
 ![avemdac_amp layout](avemdac_amp.png)
 
@@ -57,6 +57,29 @@ or control line, and the switches sit in two rows below the arrays.
 ![avemdac_capnet layout](avemdac_capnet.png)
 
 *The drawn capacitor network, rendered from the layout by `make layout-png`.*
+
+Each comparator's ladder is one row of ten equal rppd units with a dummy at each
+end, and its latch is mirrored about one axis inside a substrate ring, with the
+input devices split and placed common-centroid. The bias generator interdigitates
+each mirror with the devices it copies and draws the VCMX divider as matched units.
+The drivers are one row of gates whose lines to the network leave the top edge in
+the network's order.
+
+| Block | Size (um) | Area (um2) | Extracted wiring (fF) |
+|---|---|---|---|
+| avemdac_amp | 110.1 x 306.9 | 33792 | 1319 |
+| avemdac_capnet | 282.2 x 151.7 | 42796 | 2804 |
+| avemdac_comparator | 69.0 x 134.7 | 9286 | 380 |
+| avemdac_bias | 83.9 x 138.2 | 11598 | 609 |
+| avemdac_drive | 265.5 x 54.1 | 14348 | 1295 |
+
+![avemdac_comparator layout](avemdac_comparator.png)
+
+![avemdac_bias layout](avemdac_bias.png)
+
+![avemdac_drive layout](avemdac_drive.png)
+
+*The comparator, the bias generator and the drivers, rendered by `make layout-png`.*
 
 ## Pins
 
