@@ -48,84 +48,82 @@ down, and then the conversions until the residue is right again.
 ## Results
 
 Every figure below comes from the `signoff run` that .ci/run made of commit
-3c76293 in a clean clone, with ../shared beside it and an empty HOME. avemdac_amp
-and avemdac_capnet ended SIGNOFF PASS and avemdac SIGNOFF OPEN, open only on
-power_down_current at fast_hot, which signoff/pending lists. The seven planted
-faults were all caught. The run took 1752 s of wall time and 199 CPU minutes on
-eight cores, over the aim of about 150 CPU minutes. Three layout scripts were being
-written and checked on the same machine during that run, and each bench's runs took
-5 to 35% longer than in the run of 52f845b (180 CPU minutes), psrr excepted, so
-these two times are high by an unknown share. Of the summed run time of the models
-configuration's runs, trim took 26%, psrr 23% (35% before its record was halved),
-tracking 13%, trim_parts 10% and the stage bench 7%. The power_down bench took 4%.
+7ef93d0 in a clean clone, with ../shared beside it and an empty HOME. avemdac_amp,
+avemdac_capnet, avemdac_comparator, avemdac_bias and avemdac_drive ended SIGNOFF
+PASS and avemdac SIGNOFF OPEN, open only on power_down_current at fast_hot, which
+signoff/pending lists. All ten planted faults were caught. The run took 1819 s of
+wall time and 189 CPU minutes on eight cores, over the aim of about 150 CPU
+minutes. Of the summed run time of all configurations' runs, trim took 22%, psrr
+21%, tracking 11%, the stage bench 8%, trim_parts 6% and power_down 4%. The three
+new blocks' own configurations took about 12 CPU minutes together.
 
 Worst is the worst of tt, slow_cold (ss, 1.14 V, -40 C) and fast_hot (ff, 1.26 V,
 105 C), or of the eight mismatch seeds where the row has them. The column after
-Where gives the worst figure of the CI run of 52f845b, before the power-down mode.
-Rows that were not run then are left empty there. "extracted core and network"
+Where gives the worst figure of the CI run of 3c76293, the first with the
+power-down mode. "extracted core and network"
 means the transistor stage with avemdac_amp and avemdac_capnet extracted and the
 other blocks as schematics.
 
-| Row | Limit | tt | Worst | Where | Worst, 52f845b | Source |
+| Row | Limit | tt | Worst | Where | Worst, 3c76293 | Source |
 |---|---|---|---|---|---|---|
-| function_tt | at most 5 mV | 0.2508 | 0.2508 | tt | 0.2518 | extracted core and network |
-| function | at most 5 mV | 0.2508 | 0.28 | fast_hot | 0.2647 | extracted core and network |
-| startup | at most 5 mV | 0.2508 | 0.2791 | fast_hot | 0.2677 | extracted core and network |
-| power | at most 1.5 mW | 0.6257 | 0.6257 | tt | 0.6256 | extracted core and network |
-| settling | at most 0.5 mV | 0.0431 | 0.0431 | tt | 0.0431 | extracted core and network |
-| gain_error | at least -0.1 and at most 0.1 % | -0.01804 to 0.01453 | 0.03254 | slow_cold sample 4 | -0.02408 | extracted core and network |
-| gain_error_untrimmed (stretch) | printed % | -0.06463 to 0.03755 | 0.01733 | tt sample 1 | 0.02719 | extracted core and network |
-| dc_gain | at least 80 dB | 93.53 | 88.55 | fast_hot | 88.65 | extracted core and network |
-| pm_amplify | at least 60 deg | 85.37 | 83.56 | fast_hot | 83.57 | extracted core and network |
-| pm_booster_n | at least 60 deg | 63 | 61.8 | slow_cold | 61.76 | extracted core and network |
-| pm_booster_p | at least 60 deg | 67.93 | 65.97 | slow_cold | 65.93 | extracted core and network |
-| pm_amplify_cm | at least 60 deg | 87.61 | 86.72 | slow_cold | 86.71 | extracted core and network |
-| pm_booster_n_cm | at least 60 deg | 66.25 | 64.56 | slow_cold | 64.52 | extracted core and network |
-| pm_booster_p_cm | at least 60 deg | 76.76 | 74.66 | fast_hot | 74.61 | extracted core and network |
-| psrr | at least 50 dB | 65 | 60.22 | slow_cold | 61.22 | extracted core and network |
-| psrr_mismatch | at least 50 dB | 55.88 to 69.4 | 55.88 | tt sample 8 | 61.12 | extracted core and network |
+| function_tt | at most 5 mV | 0.2541 | 0.2541 | tt | 0.2508 | extracted core and network |
+| function | at most 5 mV | 0.2541 | 0.2871 | fast_hot | 0.28 | extracted core and network |
+| startup | at most 5 mV | 0.254 | 0.2861 | fast_hot | 0.2791 | extracted core and network |
+| power | at most 1.5 mW | 0.6245 | 0.6245 | tt | 0.6257 | extracted core and network |
+| settling | at most 0.5 mV | 0.0424 | 0.0424 | tt | 0.0431 | extracted core and network |
+| gain_error | at least -0.1 and at most 0.1 % | -0.0183 to 0.01444 | -0.03082 | fast_hot sample 1 | 0.03254 | extracted core and network |
+| gain_error_untrimmed (stretch) | printed % | -0.06464 to 0.03684 | 0.01708 | tt sample 1 | 0.01733 | extracted core and network |
+| dc_gain | at least 80 dB | 93.53 | 88.55 | fast_hot | 88.55 | extracted core and network |
+| pm_amplify | at least 60 deg | 85.37 | 83.56 | fast_hot | 83.56 | extracted core and network |
+| pm_booster_n | at least 60 deg | 63 | 61.8 | slow_cold | 61.8 | extracted core and network |
+| pm_booster_p | at least 60 deg | 67.93 | 65.97 | slow_cold | 65.97 | extracted core and network |
+| pm_amplify_cm | at least 60 deg | 87.61 | 86.72 | slow_cold | 86.72 | extracted core and network |
+| pm_booster_n_cm | at least 60 deg | 66.23 | 64.53 | slow_cold | 64.56 | extracted core and network |
+| pm_booster_p_cm | at least 60 deg | 76.54 | 74.46 | fast_hot | 74.66 | extracted core and network |
+| psrr | at least 50 dB | 65.08 | 61.17 | slow_cold | 60.22 | extracted core and network |
+| psrr_mismatch | at least 50 dB | 56 to 67.73 | 56 | tt sample 8 | 55.88 | extracted core and network |
 | noise | at most 200 uV | 179 | 179 | tt temp=105 | 179 | extracted core and network |
-| model_agreement | at most 1 mV | 0.0277 | 0.0277 | tt | 0.0282 | model against extracted core |
+| model_agreement | at most 1 mV | 0.0278 | 0.0278 | tt | 0.0277 | model against extracted core |
 | model_sndr (stretch) | at least 57 dB | 59.86 | 59.86 | tt | 59.86 | model |
 | logic_bench | at most 0 | 0 | 0 | tt | 0 | Icarus |
 | logic_reset | at most 0 | 0 | 0 | tt | 0 | Icarus |
-| flow_setup | at least 0 ns | 47.71 | 47.71 | slow and fast | 47.7 | OpenROAD flow |
-| flow_hold | at least 0 ns | 0.261 | 0.261 | slow and fast | 0.254 | OpenROAD flow |
+| flow_setup | at least 0 ns | 47.71 | 47.71 | slow and fast | 47.71 | OpenROAD flow |
+| flow_hold | at least 0 ns | 0.261 | 0.261 | slow and fast | 0.261 | OpenROAD flow |
 | flow_route | at most 0 | 0 | 0 | slow and fast | 0 | OpenROAD flow |
-| tracking_h3 | at most -70 dBc | -85.04 | -78.95 | slow_cold | -78.95 | extracted network |
+| tracking_h3 | at most -70 dBc | -85.03 | -78.93 | slow_cold | -78.95 | extracted network |
 | tracking_tau | at most 2 ns | 0.3986 | 0.5946 | slow_cold | 0.5946 | extracted network |
 | tracking_spread | at most 0.2 ns | 0.05592 | 0.1341 | slow_cold | 0.1341 | extracted network |
-| trim_long | at least -0.1 and at most 0.1 % | 0.01371 | 0.02767 | slow_cold | 0.02758 | extracted core and network |
-| trim_short | at least -0.1 and at most 0.1 % | 8e-05 | 0.01764 | slow_cold | 0.01766 | extracted core and network |
-| trim_long_untrimmed (stretch) | printed % | 0.3865 | 0.3865 | tt | 0.3864 | extracted core and network |
-| trim_short_untrimmed (stretch) | printed % | -0.4035 | -0.4035 | tt | -0.4036 | extracted core and network |
+| trim_long | at least -0.1 and at most 0.1 % | 0.013 | 0.02722 | slow_cold | 0.02767 | extracted core and network |
+| trim_short | at least -0.1 and at most 0.1 % | -0.00034 | 0.01717 | slow_cold | 0.01764 | extracted core and network |
+| trim_long_untrimmed (stretch) | printed % | 0.3861 | 0.3861 | tt | 0.3865 | extracted core and network |
+| trim_short_untrimmed (stretch) | printed % | -0.4039 | -0.4039 | tt | -0.4035 | extracted core and network |
 | trim_parts_verified | at least 1 | 1 | 1 | tt | 1 | extracted core and network |
 | trim_parts_repeats | at most 0 | 0 | 0 | tt | 0 | extracted core and network |
-| dc_gain_fullscale | at least 80 dB | 92.61 | 84.02 | fast_hot | 84.05 | extracted core and network |
+| dc_gain_fullscale | at least 80 dB | 92.61 | 84.02 | fast_hot | 84.02 | extracted core and network |
 | trim_repeats | at most 0 | 0 to 0 | 0 | tt sample 1 | 0 | extracted core and network |
 | trim_verified | at least 1 | 1 to 1 | 1 | tt sample 1 | 1 | extracted core and network |
 | trim_span_code_0 | at least 0.97 % | 1.114 | 1.114 | tt | 1.114 | extracted core and network |
-| trim_span_code_63 | at most -0.97 % | -1.032 | -1.032 | tt | -1.032 | extracted core and network |
-| trim_gain_code_0 | at least 0.97 % | 1.104 | 1.092 | fast_hot | 1.096 | extracted core and network |
+| trim_span_code_63 | at most -0.97 % | -1.032 | -1.031 | slow_cold | -1.032 | extracted core and network |
+| trim_gain_code_0 | at least 0.97 % | 1.104 | 1.091 | fast_hot | 1.092 | extracted core and network |
 | trim_gain_code_63 | at most -0.97 % | -1.042 | -1.026 | slow_cold | -1.026 | extracted core and network |
-| output_cm_p2 | at least -10 and at most 10 mV | 3.295 | 4.802 | fast_hot | -5.99 | extracted core and network |
-| output_cm_p2_mismatch | at least -10 and at most 10 mV | -1.551 to 6.462 | 6.462 | tt sample 7 | 8.628 | extracted core and network |
+| output_cm_p2 | at least -10 and at most 10 mV | 3.299 | 4.834 | fast_hot | 4.802 | extracted core and network |
+| output_cm_p2_mismatch | at least -10 and at most 10 mV | -1.548 to 6.466 | 6.466 | tt sample 7 | 6.462 | extracted core and network |
 | decisions | at most 0 | 0 | 0 | tt | 0 | extracted core and network |
 | drive_selections | at most 0 | 0 | 0 | tt | 0 | extracted network |
-| power_down_current_tt | at most 1 uA | 0.1046 | 0.1046 | tt |  | extracted core and network |
-| power_down_current (pending) | at most 1 uA | 0.1046 | 1.818 | fast_hot |  | extracted core and network |
-| wake_up | at most 20 | 3 | 3 | tt |  | extracted core and network |
+| power_down_current_tt | at most 1 uA | 0.1044 | 0.1044 | tt | 0.1046 | extracted core and network |
+| power_down_current (pending) | at most 1 uA | 0.1044 | 1.818 | fast_hot | 1.818 | extracted core and network |
+| wake_up | at most 20 | 3 | 3 | tt | 3 | extracted core and network |
 
-Three rows moved by more than a tenth of their margin with the power-down mode.
-The output common mode at fast_hot moved from -6.0 to +4.8 mV, because the new
-pull-down on the CMFB's control node (XMcmcoff) leaks at 105 C against the leak of
-the CMFB's anchor. psrr_mismatch fell from 61.1 to 55.9 dB at its worst seed.
-Adding devices changes the order of the mismatch draws, so each seed is now a
-different sample, and the eight seeds now range from 55.9 to 69.4 dB. Supply
-rejection at slow_cold fell from 61.2 to 60.2 dB. The record of 20 residues reads
-within 0.13 dB of 40 on the design before the mode, and in a run of this design
-without the five new pulls on CMC and the cascode gates psrr read 60.4 dB, so the
-rest of the drop was not traced to one device.
+Against the run of 52f845b, before the power-down mode, two rows moved by more
+than a tenth of their margin. The output common mode at fast_hot moved from -6.0 to
++4.8 mV, because the new pull-down on the CMFB's control node (XMcmcoff) leaks at
+105 C against the leak of the CMFB's anchor. psrr_mismatch fell from 61.1 to
+56.0 dB at its worst seed. Adding devices changes the order of the mismatch draws,
+so each seed is now a different sample, and the eight seeds range from 56.0 to
+67.7 dB. Supply rejection at slow_cold read 60.2 dB in the run of 3c76293 and
+61.2 dB now, as before the mode; the two runs differ only in the wire estimates
+that left the three newly drawn schematics. Against 3c76293 no row moved by more
+than a tenth of its margin.
 
 The rows from tracking_h3 down are the project's own. Rows with mismatch seeds
 (gain_error, gain_error_untrimmed, psrr_mismatch, trim_repeats, trim_verified,
@@ -305,7 +303,8 @@ here rather than in signoff/pending.
 | At slow_cold the amplify deck reaches its operating point only by source stepping, and needs itl1=1000 for it | stb, design note "Amplify deck without an operating point at slow_cold" |
 | pm_booster_n is 61.8 degrees at slow_cold, 1.8 degrees above its limit | stb |
 | Supply rejection fell from 65.8 to 61.2 dB at slow_cold between the CI runs of 01cc126 and 52f845b, which drew the network and lengthened the CMFB's anchor. Which change costs it was not run apart | psrr |
-| CI took 199 CPU minutes on eight cores in the run of 3c76293, with other work on the machine, and 180 in that of 52f845b, over the aim of about 150. psrr's record was halved to 20 residues (about 23 CPU minutes less). The largest share is now trim (26%), and a measured cut of the trim bench to two warm-up conversions (about 20% of its runs, every figure within 0.001%) is not taken yet, because its tests read the conversion numbers | .ci/run |
+| CI took 189 CPU minutes on eight cores in the run of 7ef93d0, over the aim of about 150, with three more configurations. psrr's record was halved to 20 residues and the trim bench runs two warm-up conversions instead of four, which together took about 30 CPU minutes off; trim (22%) and psrr (21%) are still the largest shares | .ci/run |
+| The comparators, the bias generator and the drivers are drawn and pass their own configurations, but the stage benches take them from their schematics, which no longer carry wire estimates, because with their extractions several mismatch seeds found no operating point. The planted faults trim_flip_gate_tied and vcmx_divider_not_cut patch schematics and would need to reach the drawn layouts too | design note "Mismatch seeds without an operating point with the drawn blocks extracted" |
 | The trim step is about 0.034% on the drawn network, against the plan's 0.031%, because Cc was widened to keep both ends of the code beyond 1.0% from a gain of two | trim_span |
 | The unboosted gain is 43.1 to 45.6 dB over the three corners, short of the plan's 48 dB target, while the boosted gain meets 80 dB with 8.6 dB to spare | amp_ac |
 

@@ -388,55 +388,58 @@ marks a corner that the row does not cover. "extracted core and network" means t
 stage with avemdac_amp and avemdac_capnet extracted and the other blocks as schematics (signoff's
 values.csv calls such a figure schematic, because the other blocks are). The
 figures come from the `signoff run signoff/avemdac.toml` that .ci/run made of
-commit 52f845b in a clean clone (its spec/values.csv).
+commit 7ef93d0 in a clean clone (its spec/values.csv).
 
 
 | Row | Quantity | Limit | Unit | Source | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|---|---|
-| function_tt | Residue error, eight levels across full scale | at most 5 | mV | extracted core and network | 0.2518 | not run | not run |
-| function | Residue error, eight levels across full scale | at most 5 | mV | extracted core and network | 0.2518 | 0.244 | 0.2647 |
-| startup | Residue error after a supply ramp from zero, conversions 16 to 20 | at most 5 | mV | extracted core and network | 0.2518 | 0.2436 | 0.2677 |
-| power | Supply power at 10 MS/s | at most 1.5 | mW | extracted core and network | 0.6256 | not run | not run |
-| settling | Settling error after a full-scale step, against a tenfold amplify phase | at most 0.5 | mV | extracted core and network | 0.0431 | 0.0427 | 0.0343 |
-| gain_error | Interstage gain error after trim, code set at tt and held (8 seeds) | -0.1 to 0.1 | % | extracted core and network | -0.01287 to 0.00757 | 0.00193 to 0.02168 | -0.02408 to -0.00232 |
-| gain_error_untrimmed | Interstage gain error before trim (8 seeds) | printed | % | extracted core and network | -0.02626 to 0.02719 | not run | not run |
-| dc_gain | OTA DC gain, booster loops closed | at least 80 | dB | extracted core and network | 93.53 | 96.91 | 88.65 |
-| pm_amplify | Phase margin, differential loop in the amplify configuration | at least 60 | deg | extracted core and network | 85.37 | 88.14 | 83.57 |
-| pm_booster_n | Phase margin, NMOS-cascode booster loop | at least 60 | deg | extracted core and network | 62.96 | 61.76 | 63.8 |
-| pm_booster_p | Phase margin, PMOS-cascode booster loop | at least 60 | deg | extracted core and network | 67.89 | 65.93 | 69.82 |
-| pm_amplify_cm | Phase margin, common-mode loop in the amplify configuration | at least 60 | deg | extracted core and network | 87.59 | 86.71 | 88.99 |
-| pm_booster_n_cm | Phase margin, common-mode loop of the NMOS-cascode booster | at least 60 | deg | extracted core and network | 66.22 | 64.52 | 69.93 |
-| pm_booster_p_cm | Phase margin, common-mode loop of the PMOS-cascode booster | at least 60 | deg | extracted core and network | 76.74 | 78.15 | 74.61 |
-| psrr | Residue disturbance from a 20 mVpp 1 MHz supply tone, below the tone | at least 50 | dB | extracted core and network | 65.02 | 61.22 | 69.11 |
-| psrr_mismatch | Supply rejection under mismatch (8 seeds) | at least 50 | dB | extracted core and network | 61.12 to 67.64 | not run | not run |
+| function_tt | Residue error, eight levels across full scale | at most 5 | mV | extracted core and network | 0.2541 | not run | not run |
+| function | Residue error, eight levels across full scale | at most 5 | mV | extracted core and network | 0.2541 | 0.2447 | 0.2871 |
+| startup | Residue error after a supply ramp from zero, conversions 16 to 20 | at most 5 | mV | extracted core and network | 0.254 | 0.2445 | 0.2861 |
+| power | Supply power at 10 MS/s | at most 1.5 | mW | extracted core and network | 0.6245 | not run | not run |
+| settling | Settling error after a full-scale step, against a tenfold amplify phase | at most 0.5 | mV | extracted core and network | 0.0424 | 0.0415 | 0.0422 |
+| gain_error | Interstage gain error after trim, code set at tt and held (8 seeds) | -0.1 to 0.1 | % | extracted core and network | -0.0183 to 0.01444 | -0.00247 to 0.03048 | -0.03082 to 0.00045 |
+| gain_error_untrimmed | Interstage gain error before trim (8 seeds) | printed | % | extracted core and network | -0.06464 to 0.03684 | not run | not run |
+| dc_gain | OTA DC gain, booster loops closed | at least 80 | dB | extracted core and network | 93.53 | 96.91 | 88.55 |
+| pm_amplify | Phase margin, differential loop in the amplify configuration | at least 60 | deg | extracted core and network | 85.37 | 88.14 | 83.56 |
+| pm_booster_n | Phase margin, NMOS-cascode booster loop | at least 60 | deg | extracted core and network | 63 | 61.8 | 63.84 |
+| pm_booster_p | Phase margin, PMOS-cascode booster loop | at least 60 | deg | extracted core and network | 67.93 | 65.97 | 69.87 |
+| pm_amplify_cm | Phase margin, common-mode loop in the amplify configuration | at least 60 | deg | extracted core and network | 87.61 | 86.72 | 89.03 |
+| pm_booster_n_cm | Phase margin, common-mode loop of the NMOS-cascode booster | at least 60 | deg | extracted core and network | 66.23 | 64.53 | 69.99 |
+| pm_booster_p_cm | Phase margin, common-mode loop of the PMOS-cascode booster | at least 60 | deg | extracted core and network | 76.54 | 77.94 | 74.46 |
+| psrr | Residue disturbance from a 20 mVpp 1 MHz supply tone, below the tone | at least 50 | dB | extracted core and network | 65.08 | 61.17 | 69.16 |
+| psrr_mismatch | Supply rejection under mismatch (8 seeds) | at least 50 | dB | extracted core and network | 56 to 67.73 | not run | not run |
 | noise | Input-referred noise at 105 C, sampling and amplify, .noise estimate | at most 200 | uV | extracted core and network | 179 (105 C) | not run | not run |
-| model_agreement | Model residue against the transistors over 64 levels | at most 1 | mV | model and extracted core and network | 0.0282 | not run | not run |
+| model_agreement | Model residue against the transistors over 64 levels | at most 1 | mV | model and extracted core and network | 0.0278 | not run | not run |
 | model_sndr | Model SNDR as the first stage of an ideal pipeline, 1 MHz (stretch) | at least 57 | dB | model | 59.86 | not run | not run |
 | logic_bench | Failed checks of the self-checking bench around the model | at most 0 |  | logic (Icarus) | 0 | not run | not run |
 | logic_reset | Unknown outputs after reset | at most 0 |  | logic (Icarus) | 0 | not run | not run |
-| flow_setup | Worst setup slack, slow and fast corners, 5% derate | at least 0 | ns | OpenROAD flow | 47.7 (slow and fast) | not run | not run |
-| flow_hold | Worst hold slack, slow and fast corners, 5% derate | at least 0 | ns | OpenROAD flow | 0.254 (slow and fast) | not run | not run |
+| flow_setup | Worst setup slack, slow and fast corners, 5% derate | at least 0 | ns | OpenROAD flow | 47.71 (slow and fast) | not run | not run |
+| flow_hold | Worst hold slack, slow and fast corners, 5% derate | at least 0 | ns | OpenROAD flow | 0.261 (slow and fast) | not run | not run |
 | flow_route | Routing violations after detailed routing | at most 0 |  | OpenROAD flow | 0 (slow and fast) | not run | not run |
-| tracking_h3 | Third harmonic of the held charge, full-scale sine, referred to 1 MHz | at most -70 | dBc | extracted network | -85 | -78.95 | -90.28 |
+| tracking_h3 | Third harmonic of the held charge, full-scale sine, referred to 1 MHz | at most -70 | dBc | extracted network | -85.03 | -78.93 | -90.29 |
 | tracking_tau | Largest tracking time constant over 0.35 to 0.75 V | at most 2 | ns | extracted network | 0.3986 | 0.5946 | 0.3359 |
 | tracking_spread | Spread of the tracking time constant over 0.35 to 0.75 V | at most 0.2 | ns | extracted network | 0.05592 | 0.1341 | 0.0225 |
-| dc_gain_fullscale | OTA DC gain with each output 0.2 V from VCM, worse sign | at least 80 | dB | extracted core and network | 92.61 | 96.29 | 84.05 |
+| dc_gain_fullscale | OTA DC gain with each output 0.2 V from VCM, worse sign | at least 80 | dB | extracted core and network | 92.61 | 96.29 | 84.02 |
 | trim_repeats | Trim runs that needed the 1 Tohm shunt to find an operating point (8 seeds) | at most 0 |  | extracted core and network | 0 to 0 | 0 to 0 | 0 to 0 |
 | trim_verified | The tester's verifying conversion passed, every seed trimmed at 27 C typical | at least 1 |  | extracted core and network | 1 to 1 | 1 to 1 | 1 to 1 |
-| trim_span_code_0 | Stage gain at code 0 against code 32, read at the corner | at least 0.97 | % | extracted core and network | 1.114 | 1.115 | 1.115 |
-| trim_span_code_63 | Stage gain at code 63 against code 32, read at the corner | at most -0.97 | % | extracted core and network | -1.032 | -1.032 | -1.033 |
-| trim_gain_code_0 | Stage gain at code 0 against a gain of two, read at the corner | at least 0.97 | % | extracted core and network | 1.104 | 1.121 | 1.096 |
-| trim_gain_code_63 | Stage gain at code 63 against a gain of two, read at the corner | at most -0.97 | % | extracted core and network | -1.042 | -1.026 | -1.052 |
-| trim_long | Gain error after trim of a copy with 4 fF added across Cs, code set at 27 C typical | -0.1 to 0.1 | % | extracted core and network | 0.01331 | 0.02758 | 0.00427 |
-| trim_short | Gain error after trim of a copy with 4 fF added across Cf, code set at 27 C typical | -0.1 to 0.1 | % | extracted core and network | -3e-05 | 0.01766 | -0.01134 |
-| trim_long_untrimmed | Gain error of the long copy before trim, printed (stretch) | printed | % | extracted core and network | 0.3864 | not run | not run |
-| trim_short_untrimmed | Gain error of the short copy before trim, printed (stretch) | printed | % | extracted core and network | -0.4036 | not run | not run |
+| trim_span_code_0 | Stage gain at code 0 against code 32, read at the corner | at least 0.97 | % | extracted core and network | 1.114 | 1.115 | 1.116 |
+| trim_span_code_63 | Stage gain at code 63 against code 32, read at the corner | at most -0.97 | % | extracted core and network | -1.032 | -1.031 | -1.035 |
+| trim_gain_code_0 | Stage gain at code 0 against a gain of two, read at the corner | at least 0.97 | % | extracted core and network | 1.104 | 1.12 | 1.091 |
+| trim_gain_code_63 | Stage gain at code 63 against a gain of two, read at the corner | at most -0.97 | % | extracted core and network | -1.042 | -1.026 | -1.059 |
+| trim_long | Gain error after trim of a copy with 4 fF added across Cs, code set at 27 C typical | -0.1 to 0.1 | % | extracted core and network | 0.013 | 0.02722 | -0.00236 |
+| trim_short | Gain error after trim of a copy with 4 fF added across Cf, code set at 27 C typical | -0.1 to 0.1 | % | extracted core and network | -0.00034 | 0.01717 | -0.01698 |
+| trim_long_untrimmed | Gain error of the long copy before trim, printed (stretch) | printed | % | extracted core and network | 0.3861 | not run | not run |
+| trim_short_untrimmed | Gain error of the short copy before trim, printed (stretch) | printed | % | extracted core and network | -0.4039 | not run | not run |
 | trim_parts_verified | The verifying conversion passed for both copies | at least 1 |  | extracted core and network | 1 | 1 | 1 |
 | trim_parts_repeats | Runs of the two copies repeated with a 1 Tohm shunt because no operating point was found | at most 0 |  | extracted core and network | 0 | 0 | 0 |
-| output_cm_p2 | Output common mode at the end of P2 against VCM, the worst of the eight levels | -10 to 10 | mV | extracted core and network | 3.28 | -1.779 | -5.99 |
-| output_cm_p2_mismatch | Output common mode at the end of P2 against VCM under mismatch (8 seeds) | -10 to 10 | mV | extracted core and network | -0.7942 to 8.628 | not run | not run |
+| output_cm_p2 | Output common mode at the end of P2 against VCM, the worst of the eight levels | -10 to 10 | mV | extracted core and network | 3.299 | -1.824 | 4.834 |
+| output_cm_p2_mismatch | Output common mode at the end of P2 against VCM under mismatch (8 seeds) | -10 to 10 | mV | extracted core and network | -1.548 to 6.466 | not run | not run |
 | decisions | Comparator decisions that differ from the ideal one | at most 0 |  | extracted core and network | 0 | 0 | 0 |
 | drive_selections | Decision pairs (DH, DL) whose DAC selection differs from the logic's code, the bubble included | at most 0 |  | extracted network | 0 | 0 | 0 |
+| power_down_current_tt | Current in power-down summed over VDD, VREFP, VREFN, VCM and IBIAS, typical | at most 1 | uA | extracted core and network | 0.1044 | not run | not run |
+| power_down_current | Current in power-down summed over VDD, VREFP, VREFN, VCM and IBIAS (pending at fast_hot) | at most 1 | uA | extracted core and network | 0.1044 | 0.06787 | 1.818 |
+| wake_up | Conversions after PD falls before the residue error stays within 5 mV | at most 20 |  | extracted core and network | 3 | 3 | 2 |
 
 The noise row is an estimate from .noise, because ngspice has no periodic noise
 analysis. Sampling noise is the charge noise on Cs and Cf in P1, amplify noise is
