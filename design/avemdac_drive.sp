@@ -103,15 +103,6 @@ XMPA Y A VDD VDD sg13_lv_pmos w={wp} l=0.13u
 XMPB Y B VDD VDD sg13_lv_pmos w={wp} l=0.13u
 .ends drive_nand2
 
-.subckt drive_nand3 Y A B C VDD VSS wn=1.5u wp=1u
-XMNA Y A STACK1 VSS sg13_lv_nmos w={wn} l=0.13u
-XMNB STACK1 B STACK2 VSS sg13_lv_nmos w={wn} l=0.13u
-XMNC STACK2 C VSS VSS sg13_lv_nmos w={wn} l=0.13u
-XMPA Y A VDD VDD sg13_lv_pmos w={wp} l=0.13u
-XMPB Y B VDD VDD sg13_lv_pmos w={wp} l=0.13u
-XMPC Y C VDD VDD sg13_lv_pmos w={wp} l=0.13u
-.ends drive_nand3
-
 * gates that take a phase
 * In the inverters the clocked device is 1.25 times its plain size and the PD device
 * five times, so the stack drives as the plain gate. In the NANDs the PD device is four
