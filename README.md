@@ -51,9 +51,9 @@ Every figure below comes from the `signoff run` that .ci/run made of commit
 7ef93d0 in a clean clone, with ../shared beside it and an empty HOME. avemdac_amp,
 avemdac_capnet, avemdac_comparator, avemdac_bias and avemdac_drive ended SIGNOFF
 PASS and avemdac SIGNOFF OPEN, open only on power_down_current at fast_hot, which
-signoff/pending lists. All ten planted faults were caught. The run took 1819 s of
-wall time and 189 CPU minutes on eight cores, over the aim of about 150 CPU
-minutes. Of the summed run time of all configurations' runs, trim took 22%, psrr
+signoff/pending lists. All ten planted faults were caught. .ci/run printed 1819 s
+of wall time and 189.1 CPU minutes on eight cores, so the run is 19 s over the aim
+of 30 minutes and about 39 minutes over the aim of about 150 CPU minutes. Of the summed run time of all configurations' runs, trim took 22%, psrr
 21%, tracking 11%, the stage bench 8%, trim_parts 6% and power_down 4%. The three
 new blocks' own configurations took about 12 CPU minutes together.
 
