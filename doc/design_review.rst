@@ -368,3 +368,10 @@ signoff/pending.
      - ``stage`` at the eight seeds at tt (project row
        output_cm_p2_mismatch): -0.8 to +8.6 mV in the CI run of 52f845b, and
        output_cm_p2 -6.0 mV at fast_hot.
+   * - R35
+     - dc_gain figures leave out the outputs' switch load, with which
+       dc_gain_fullscale fails at fast_hot; psrr figures, here too, are read at
+       a residue of 0.1 V.
+     - medium
+     - Stated beside the rows.
+     - README and datasheet tables.

@@ -73,15 +73,15 @@ other blocks as schematics.
 | settling | at most 0.5 mV | 0.0424 | 0.0424 | tt | 0.0431 | extracted core and network |
 | gain_error | at least -0.1 and at most 0.1 % | -0.0183 to 0.01444 | -0.03082 | fast_hot sample 1 | 0.03254 | extracted core and network |
 | gain_error_untrimmed (stretch) | printed % | -0.06464 to 0.03684 | 0.01708 | tt sample 1 | 0.01733 | extracted core and network |
-| dc_gain | at least 80 dB | 93.53 | 88.55 | fast_hot | 88.55 | extracted core and network |
+| dc_gain (switch load left out) | at least 80 dB | 93.53 | 88.55 | fast_hot | 88.55 | extracted core and network |
 | pm_amplify | at least 60 deg | 85.37 | 83.56 | fast_hot | 83.56 | extracted core and network |
 | pm_booster_n | at least 60 deg | 63 | 61.8 | slow_cold | 61.8 | extracted core and network |
 | pm_booster_p | at least 60 deg | 67.93 | 65.97 | slow_cold | 65.97 | extracted core and network |
 | pm_amplify_cm | at least 60 deg | 87.61 | 86.72 | slow_cold | 86.72 | extracted core and network |
 | pm_booster_n_cm | at least 60 deg | 66.23 | 64.53 | slow_cold | 64.56 | extracted core and network |
 | pm_booster_p_cm | at least 60 deg | 76.54 | 74.46 | fast_hot | 74.66 | extracted core and network |
-| psrr | at least 50 dB | 65.08 | 61.17 | slow_cold | 60.22 | extracted core and network |
-| psrr_mismatch | at least 50 dB | 56 to 67.73 | 56 | tt sample 8 | 55.88 | extracted core and network |
+| psrr (residue 0.1 V) | at least 50 dB | 65.08 | 61.17 | slow_cold | 60.22 | extracted core and network |
+| psrr_mismatch (residue 0.1 V) | at least 50 dB | 56 to 67.73 | 56 | tt sample 8 | 55.88 | extracted core and network |
 | noise | at most 200 uV | 179 | 179 | tt temp=105 | 179 | extracted core and network |
 | model_agreement | at most 1 mV | 0.0278 | 0.0278 | tt | 0.0277 | model against extracted core |
 | model_sndr (stretch) | at least 57 dB | 59.86 | 59.86 | tt | 59.86 | model |
@@ -99,7 +99,7 @@ other blocks as schematics.
 | trim_short_untrimmed (stretch) | printed % | -0.4039 | -0.4039 | tt | -0.4035 | extracted core and network |
 | trim_parts_verified | at least 1 | 1 | 1 | tt | 1 | extracted core and network |
 | trim_parts_repeats | at most 0 | 0 | 0 | tt | 0 | extracted core and network |
-| dc_gain_fullscale | at least 80 dB | 92.61 | 84.02 | fast_hot | 84.02 | extracted core and network |
+| dc_gain_fullscale (switch load left out) | at least 80 dB | 92.61 | 84.02 | fast_hot | 84.02 | extracted core and network |
 | trim_repeats | at most 0 | 0 to 0 | 0 | tt sample 1 | 0 | extracted core and network |
 | trim_verified | at least 1 | 1 to 1 | 1 | tt sample 1 | 1 | extracted core and network |
 | trim_span_code_0 | at least 0.97 % | 1.114 | 1.114 | tt | 1.114 | extracted core and network |
@@ -113,6 +113,16 @@ other blocks as schematics.
 | power_down_current_tt | at most 1 uA | 0.1044 | 0.1044 | tt | 0.1046 | extracted core and network |
 | power_down_current (pending) | at most 1 uA | 0.1044 | 1.818 | fast_hot | 1.818 | extracted core and network |
 | wake_up | at most 20 | 3 | 3 | tt | 3 | extracted core and network |
+
+dc_gain and dc_gain_fullscale are read with the AC source in series at the outputs,
+so they leave out the conductance of the switches that load the outputs in P2: the
+input gates of Cs and Cf and the output reset, which are off, and the next stage's
+transmission gate. With that load counted the gain is several dB lower, and with each
+output 0.2 V from VCM at fast_hot it is below 80 dB, so the full-scale row fails
+there although the bench passes it. psrr and psrr_mismatch are read at an input of
+0.25 V, a residue of 0.1 V. The rejection is lower for larger residues, so near full
+scale the margin over 50 dB is much smaller than these figures show; the same holds
+for every supply-rejection figure below.
 
 Against the run of 52f845b, before the power-down mode, two rows moved by more
 than a tenth of their margin. The output common mode at fast_hot moved from -6.0 to
@@ -306,7 +316,9 @@ here rather than in signoff/pending.
 | CI took 189 CPU minutes on eight cores in the run of 7ef93d0, over the aim of about 150, with three more configurations. psrr's record was halved to 20 residues and the trim bench runs two warm-up conversions instead of four, which together took about 30 CPU minutes off; trim (22%) and psrr (21%) are still the largest shares | .ci/run |
 | The comparators, the bias generator and the drivers are drawn and pass their own configurations, but the stage benches take them from their schematics, which no longer carry wire estimates, because with their extractions several mismatch seeds found no operating point. The planted faults trim_flip_gate_tied and vcmx_divider_not_cut patch schematics and would need to reach the drawn layouts too | design note "Mismatch seeds without an operating point with the drawn blocks extracted" |
 | The trim step is about 0.034% on the drawn network, against the plan's 0.031%, because Cc was widened to keep both ends of the code beyond 1.0% from a gain of two | trim_span |
-| The unboosted gain is 43.1 to 45.6 dB over the three corners, short of the plan's 48 dB target, while the boosted gain meets 80 dB with 8.6 dB to spare | amp_ac |
+| The unboosted gain is 43.1 to 45.6 dB over the three corners, short of the plan's 48 dB target | amp_ac |
+| The project row dc_gain_fullscale fails at fast_hot once the switch load on the outputs is counted, which its bench leaves out (Results). A larger next-stage gate loads the outputs more | amp_ac, design note "NMOS cascode out of saturation at full-scale output" |
+| The psrr rows are read at a residue of 0.1 V and the disturbance grows with the residue (Results) | psrr |
 
 ## Use
 

@@ -193,8 +193,10 @@ recharge with a time constant of about one conversion.
 The figures above are the conditions the stage is designed and verified for. The
 benches drive the references and VCM through 25 ohm with 20 pF of decoupling each,
 feed the input through 50 ohm per side, and put a current source with 10 Mohm in
-parallel on IBIAS. The residue drives a transmission gate and a 0.5 pF cap_cmim per
-side, whose bottom-plate switch opens when the next stage's P2E falls.
+parallel on IBIAS. The residue drives a transmission gate (NMOS 10/0.3 um, PMOS
+20/0.3 um) and a 0.5 pF cap_cmim per side, whose bottom-plate switch (NMOS
+2/0.13 um) opens when the next stage's P2E falls. A larger gate loads the outputs
+more and lowers the DC gain, the settling accuracy and the supply rejection.
 The figures hold for reference and VCM lines of that impedance or lower, because
 the DAC step moves with the drop across the reference impedance.
 
@@ -329,10 +331,11 @@ amplify curve is read by voltage injection at the input pair's gates: 84.3 dB at
 1 kHz, with its pole near 2 kHz. The dotted curve is the reading at the output
 joins, which levels off near 61 dB, because the core's own wiring between the outputs
 and the summing nodes closes a second loop inside the cell that no join outside it
-can open. The dc_gain row's 93.5 dB and a feedback factor of 0.45 give 86.6 dB at
-low frequency. Transistors with avemdac_amp extracted, from the plot_loops bench
-(sim/plot_loops.sp) at tt, drawn by the loop-gain step of sim/plots.py at commit
-01cc126; the 1 kHz figures come from the stb bench at tt on the same commit.*
+can open. The dc_gain row's 93.5 dB, read without the switch load on the outputs
+(Performance), and a feedback factor of 0.45 give 86.6 dB at low frequency.
+Transistors with avemdac_amp extracted, from the plot_loops bench (sim/plot_loops.sp)
+at tt, drawn by the loop-gain step of sim/plots.py at commit 01cc126; the 1 kHz
+figures come from the stb bench at tt on the same commit.*
 
 ### Noise
 
@@ -400,15 +403,15 @@ commit 7ef93d0 in a clean clone (its spec/values.csv).
 | settling | Settling error after a full-scale step, against a tenfold amplify phase | at most 0.5 | mV | extracted core and network | 0.0424 | 0.0415 | 0.0422 |
 | gain_error | Interstage gain error after trim, code set at tt and held (8 seeds) | -0.1 to 0.1 | % | extracted core and network | -0.0183 to 0.01444 | -0.00247 to 0.03048 | -0.03082 to 0.00045 |
 | gain_error_untrimmed | Interstage gain error before trim (8 seeds) | printed | % | extracted core and network | -0.06464 to 0.03684 | not run | not run |
-| dc_gain | OTA DC gain, booster loops closed | at least 80 | dB | extracted core and network | 93.53 | 96.91 | 88.55 |
+| dc_gain | OTA DC gain, booster loops closed, switch load left out (below) | at least 80 | dB | extracted core and network | 93.53 | 96.91 | 88.55 |
 | pm_amplify | Phase margin, differential loop in the amplify configuration | at least 60 | deg | extracted core and network | 85.37 | 88.14 | 83.56 |
 | pm_booster_n | Phase margin, NMOS-cascode booster loop | at least 60 | deg | extracted core and network | 63 | 61.8 | 63.84 |
 | pm_booster_p | Phase margin, PMOS-cascode booster loop | at least 60 | deg | extracted core and network | 67.93 | 65.97 | 69.87 |
 | pm_amplify_cm | Phase margin, common-mode loop in the amplify configuration | at least 60 | deg | extracted core and network | 87.61 | 86.72 | 89.03 |
 | pm_booster_n_cm | Phase margin, common-mode loop of the NMOS-cascode booster | at least 60 | deg | extracted core and network | 66.23 | 64.53 | 69.99 |
 | pm_booster_p_cm | Phase margin, common-mode loop of the PMOS-cascode booster | at least 60 | deg | extracted core and network | 76.54 | 77.94 | 74.46 |
-| psrr | Residue disturbance from a 20 mVpp 1 MHz supply tone, below the tone | at least 50 | dB | extracted core and network | 65.08 | 61.17 | 69.16 |
-| psrr_mismatch | Supply rejection under mismatch (8 seeds) | at least 50 | dB | extracted core and network | 56 to 67.73 | not run | not run |
+| psrr | Residue disturbance from a 20 mVpp 1 MHz supply tone, below the tone, input 0.25 V (below) | at least 50 | dB | extracted core and network | 65.08 | 61.17 | 69.16 |
+| psrr_mismatch | Supply rejection under mismatch (8 seeds), input 0.25 V (below) | at least 50 | dB | extracted core and network | 56 to 67.73 | not run | not run |
 | noise | Input-referred noise at 105 C, sampling and amplify, .noise estimate | at most 200 | uV | extracted core and network | 179 (105 C) | not run | not run |
 | model_agreement | Model residue against the transistors over 64 levels | at most 1 | mV | model and extracted core and network | 0.0278 | not run | not run |
 | model_sndr | Model SNDR as the first stage of an ideal pipeline, 1 MHz (stretch) | at least 57 | dB | model | 59.86 | not run | not run |
@@ -420,7 +423,7 @@ commit 7ef93d0 in a clean clone (its spec/values.csv).
 | tracking_h3 | Third harmonic of the held charge, full-scale sine, referred to 1 MHz | at most -70 | dBc | extracted network | -85.03 | -78.93 | -90.29 |
 | tracking_tau | Largest tracking time constant over 0.35 to 0.75 V | at most 2 | ns | extracted network | 0.3986 | 0.5946 | 0.3359 |
 | tracking_spread | Spread of the tracking time constant over 0.35 to 0.75 V | at most 0.2 | ns | extracted network | 0.05592 | 0.1341 | 0.0225 |
-| dc_gain_fullscale | OTA DC gain with each output 0.2 V from VCM, worse sign | at least 80 | dB | extracted core and network | 92.61 | 96.29 | 84.02 |
+| dc_gain_fullscale | OTA DC gain with each output 0.2 V from VCM, worse sign, switch load left out (below) | at least 80 | dB | extracted core and network | 92.61 | 96.29 | 84.02 |
 | trim_repeats | Trim runs that needed the 1 Tohm shunt to find an operating point (8 seeds) | at most 0 |  | extracted core and network | 0 to 0 | 0 to 0 | 0 to 0 |
 | trim_verified | The tester's verifying conversion passed, every seed trimmed at 27 C typical | at least 1 |  | extracted core and network | 1 to 1 | 1 to 1 | 1 to 1 |
 | trim_span_code_0 | Stage gain at code 0 against code 32, read at the corner | at least 0.97 | % | extracted core and network | 1.114 | 1.115 | 1.116 |
@@ -440,6 +443,15 @@ commit 7ef93d0 in a clean clone (its spec/values.csv).
 | power_down_current_tt | Current in power-down summed over VDD, VREFP, VREFN, VCM and IBIAS, typical | at most 1 | uA | extracted core and network | 0.1044 | not run | not run |
 | power_down_current | Current in power-down summed over VDD, VREFP, VREFN, VCM and IBIAS (pending at fast_hot) | at most 1 | uA | extracted core and network | 0.1044 | 0.06787 | 1.818 |
 | wake_up | Conversions after PD falls before the residue error stays within 5 mV | at most 20 |  | extracted core and network | 3 | 3 | 2 |
+
+The dc_gain rows are read with the AC source in series at the outputs, so they leave
+out the conductance of the switches that load the outputs in P2: the input gates of
+Cs and Cf and the output reset, which are off, and the next stage's transmission
+gate. With that load counted the gain is several dB lower, and with each output
+0.2 V from VCM at fast_hot it is below 80 dB, so the full-scale row fails there. The
+psrr rows are read at an input of 0.25 V, a residue of 0.1 V. The rejection is lower
+for larger residues, so near full scale the margin over 50 dB is much smaller than
+these figures show.
 
 The noise row is an estimate from .noise, because ngspice has no periodic noise
 analysis. Sampling noise is the charge noise on Cs and Cf in P1, amplify noise is

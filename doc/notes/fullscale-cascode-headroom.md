@@ -19,5 +19,10 @@ At 105 C the sink and the cascode each need about 0.18 V at their present curren
 density, which is more than the 0.35 V output floor leaves for both. The rest of
 the loss therefore needs wider sinks and cascodes, which would load booster_n with
 more gate capacitance, so it was not done. The amp_ac bench prints the gain with the
-outputs held 0.2 V from VCM both ways, and the project row dc_gain_fullscale holds it
-to at least 80 dB at every corner.
+outputs held 0.2 V from VCM both ways, and the project row dc_gain_fullscale bounds it
+at 80 dB at every corner. The bench drives its source in series at the outputs, so its
+figures, including the ones above, leave out the conductance of the switches that load
+the outputs in P2 (the input gates of Cs and Cf and the output reset, which are off,
+and the next stage's transmission gate). With that load counted the full-scale gain at
+fast_hot is below 80 dB, so the row fails there, and a larger next-stage gate lowers it
+further.

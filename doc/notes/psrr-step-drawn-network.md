@@ -2,10 +2,10 @@
 
 ## What was seen
 
-With the capacitor network taken from its extraction, the psrr bench at its
-0.5 ns step gave 65.49 dB at slow_cold against 66.27 dB at 0.1 ns. That is a move
-of 0.78 dB, where the project's rule allows 0.5 dB, 1% of the 50 dB limit. At tt
-the same pair gave 69.91 and 69.83 dB. On the schematic network of the same
+With the capacitor network taken from its extraction, the psrr bench (input 0.25 V)
+at its 0.5 ns step gave 65.49 dB at slow_cold against 66.27 dB at 0.1 ns. That is a
+move of 0.78 dB, where the project's rule allows 0.5 dB, 1% of the 50 dB limit. At
+tt the same pair gave 69.91 and 69.83 dB. On the schematic network of the same
 morning the slow_cold pair had moved by 1.07 dB.
 
 | Step at slow_cold | rejection_db | CPU s |
