@@ -52,10 +52,16 @@ Every figure below comes from the `signoff run` that .ci/run made of commit
 avemdac_capnet, avemdac_comparator, avemdac_bias and avemdac_drive ended SIGNOFF
 PASS and avemdac SIGNOFF OPEN, open only on power_down_current at fast_hot, which
 signoff/pending lists. All ten planted faults were caught. .ci/run printed 1819 s
-of wall time and 189.1 CPU minutes on eight cores, so the run is 19 s over the aim
-of 30 minutes and about 39 minutes over the aim of about 150 CPU minutes. Of the summed run time of all configurations' runs, trim took 22%, psrr
-21%, tracking 11%, the stage bench 8%, trim_parts 6% and power_down 4%. The three
-new blocks' own configurations took about 12 CPU minutes together.
+of wall time and 189.1 CPU minutes on eight cores. The three new blocks' own
+configurations took about 12 CPU minutes together.
+
+The last CI run, of 2d795bd, which changed documents only, ended with the same
+verdicts and the same figures and printed 2287 s of wall time and 237.0 CPU minutes
+on eight cores, with no bench changed since 7ef93d0. That is 487 s over the aim of
+30 minutes and about 87 minutes over the aim of about 150 CPU minutes. Of the run
+time summed over every configuration's bench runs (from the file times of their run
+folders, planted faults left out), psrr took 23%, trim 21%, the stage bench 14%,
+tracking 12%, trim_parts 7%, startup 5% and power_down 4%.
 
 Worst is the worst of tt, slow_cold (ss, 1.14 V, -40 C) and fast_hot (ff, 1.26 V,
 105 C), or of the eight mismatch seeds where the row has them. The column after
@@ -313,7 +319,7 @@ here rather than in signoff/pending.
 | At slow_cold the amplify deck reaches its operating point only by source stepping, and needs itl1=1000 for it | stb, design note "Amplify deck without an operating point at slow_cold" |
 | pm_booster_n is 61.8 degrees at slow_cold, 1.8 degrees above its limit | stb |
 | Supply rejection fell from 65.8 to 61.2 dB at slow_cold between the CI runs of 01cc126 and 52f845b, which drew the network and lengthened the CMFB's anchor. Which change costs it was not run apart | psrr |
-| CI took 189 CPU minutes on eight cores in the run of 7ef93d0, over the aim of about 150, with three more configurations. psrr's record was halved to 20 residues and the trim bench runs two warm-up conversions instead of four, which together took about 30 CPU minutes off; trim (22%) and psrr (21%) are still the largest shares | .ci/run |
+| CI took 189 CPU minutes on eight cores in the run of 7ef93d0 and 237 in the run of 2d795bd with the same benches, over the aim of about 150, with three more configurations. psrr's record was halved to 20 residues and the trim bench runs two warm-up conversions instead of four, which together took about 30 CPU minutes off; psrr (23%) and trim (21%) are still the largest shares | .ci/run |
 | The comparators, the bias generator and the drivers are drawn and pass their own configurations, but the stage benches take them from their schematics, which no longer carry wire estimates, because with their extractions several mismatch seeds found no operating point. The planted faults trim_flip_gate_tied and vcmx_divider_not_cut patch schematics and would need to reach the drawn layouts too | design note "Mismatch seeds without an operating point with the drawn blocks extracted" |
 | The trim step is about 0.034% on the drawn network, against the plan's 0.031%, because Cc was widened to keep both ends of the code beyond 1.0% from a gain of two | trim_span |
 | The unboosted gain is 43.1 to 45.6 dB over the three corners, short of the plan's 48 dB target | amp_ac |

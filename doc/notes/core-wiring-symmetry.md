@@ -4,8 +4,8 @@
 
 The extracted avemdac_amp carried more wiring on its P nets than on its N nets,
 and OUTN alone coupled to the sink bias line. Supply rejection fell from 60.8 dB
-(psrr bench, input 0.25 V, schematic core, slow_cold) to 57.6 dB, and from 57.7 to 55.3 dB at the worst
-mismatch seed.
+(psrr bench, input 0.25 V, schematic core, slow_cold) to 57.6 dB, and from 57.7 to
+55.3 dB at the worst mismatch seed.
 
 | Net pair | Wiring before (fF) | Wiring now (fF) |
 |---|---|---|
