@@ -91,6 +91,17 @@ def tap_strip(cell, x0, x1, y, ntype):
         x += 0.5
 
 
+def tap_column(cell, x, y0, y1):
+    """A substrate tie 0.5 um wide from height y0 to y1, joining two strips."""
+    box(cell, ACTIV, x - 0.25, y0, x + 0.25, y1)
+    box(cell, PSD, x - 0.28, y0, x + 0.28, y1)
+    box(cell, METAL1, x - 0.2, y0, x + 0.2, y1)
+    yy = y0 + 0.5
+    while yy + 0.5 <= y1:
+        square(cell, CONT, x, yy, 0.16)
+        yy += 0.5
+
+
 # stubs waiting for tracks: channel name -> [(net, x, y)]
 stubs = {}
 
@@ -145,6 +156,14 @@ def build_row(names, centre, y, well, above, below, starts):
     if well:
         active_top = max(spec["active"].top for _, spec, _, _ in placed)
         box(top, NWELL, extent - 1.4, y - 0.65, -extent + 1.4, base + active_top + 0.4)
+    else:
+        # a substrate ring: the 20 um fingers of the input switches reach 21.4 um from the
+        # bottom tie alone, past the 20 um of the latch-up rule LU.b
+        ring_y = top_y + 0.6
+        tap_strip(top, extent - 1.0, -extent + 1.0, ring_y, False)
+        for x in (extent - 0.75, -extent + 0.75):
+            tap_column(top, x, y, ring_y)
+        top_y = ring_y + 0.25
     return top_y, extent - 1.0
 
 

@@ -323,7 +323,9 @@ def track_y(channel, net):
 cap = DEVICES["XCTH"]
 cap_x = ring_left + 0.6
 cap_top = block_top - 1.4
-cap_rows = {"XCTL": cap_top - cap["l"], "XCTH": cap_top - 2 * cap["l"] - 1.6}
+# 1.8 um between the MIMs leaves 0.6 um between their Metal5 bottom plates, which are
+# wider than 10 um and face each other over their whole length (rule M5.f)
+cap_rows = {"XCTL": cap_top - cap["l"], "XCTH": cap_top - 2 * cap["l"] - 1.8}
 assert cap_rows["XCTH"] - 0.6 > ring_top + 1.0, "tap capacitors run into the latch"
 cap_plate_x = snap(cap_x + cap["w"] + 1.2)
 for name, cap_y in cap_rows.items():

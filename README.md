@@ -186,11 +186,11 @@ from the code that avemdac_ctrl gives.
 |---|---|
 | avemdac_amp.area_um2 | 33792 um2 (110.1 um by 306.9 um) |
 | avemdac_amp.wiring_fF | 1319 fF of extracted wiring capacitance |
-| avemdac_capnet.area_um2 | 42796 um2 (282.2 um by 151.7 um) |
-| avemdac_capnet.wiring_fF | 2804 fF of extracted wiring capacitance |
+| avemdac_capnet.area_um2 | 43036 um2 (282.2 um by 152.5 um) |
+| avemdac_capnet.wiring_fF | 2816 fF of extracted wiring capacitance |
 | Summing nodes XP and XN | 22.0 fF each (the schematic's estimate was 90 fF) |
-| Trim nodes T | 36.0 fF each (estimate 10 fF) |
-| Bottom plates of Cs and Cf | 90.0 and 62.4 fF on each side (estimate 4 fF) |
+| Trim nodes T | 36.2 fF each (estimate 10 fF) |
+| Bottom plates of Cs and Cf | 90.5 and 62.7 fF on each side (estimate 4 fF) |
 | Largest gap between a P and an N net of the core | 1.4 fF (tests/test_core_symmetry.py, 5% or 2 fF) |
 | avemdac_comparator.area_um2 | 9286 um2 (69.0 um by 134.7 um) |
 | avemdac_comparator.wiring_fF | 380 fF of extracted wiring capacitance (the schematic's estimates were 10 fF) |
@@ -201,28 +201,38 @@ from the code that avemdac_ctrl gives.
 | Comparator latch nodes | DN 16.8 and DP 16.8 fF, XL 18.5 and XR 18.4 fF, CLK into XL and XR 0.24 and 0.23 fF |
 | Bias lines to the core | VBP 107, VBN 93, VBPC 91, VBNC 81 fF (estimates 20 fF each) |
 
-The two halves of the core are routed as mirror images about its axis, and each
-bias line keeps a supply track between itself and the signal tracks. In the
-capacitor network each side's Cs and Cf are four equal units in a common-centroid
-array inside a ring of dummies, with Cf's shortened unit at a central position,
-and the 63 trim units of each side form their own array with every group placed
-point-symmetric about its centre. The two sides are mirror images, and the
-summing nodes leave the top edge between VSS shields. The node capacitances come
-from layout/wiring.py on Magic's extraction, and the areas and totals from the
-configurations of the same CI run.
+The two halves of the core are routed as mirror images about its axis, and each bias
+line keeps a supply track between itself and the signal tracks. In the capacitor
+network each side's Cs and Cf are four equal units in a common-centroid array inside
+a ring of dummies, with Cf's shortened unit at a central position, and the 63 trim
+units of each side form their own array with every group placed point-symmetric
+about its centre. The two sides are mirror images, and the summing nodes leave the
+top edge between VSS shields. The NMOS switch row lies in a substrate ring, because
+the far ends of its 20 um input switches would lie 21.4 um from a tie along the
+row's bottom alone. The node capacitances come from layout/wiring.py on Magic's
+extraction, and the areas and totals from the configurations of the same CI run.
 
-The comparator's ladder is one row of ten equal rppd units with a dummy at each
-end, its power-down gate at the VREFP end and the two tap capacitors beside the
-taps. The latch is drawn in four rows mirrored about its axis inside a substrate
-ring, with each input device split in two and placed common-centroid with its
-partner, and CLK comes up outside the ring, away from the taps. In the bias
-generator the three copies of the bench current are interdigitated in one row, the
-PMOS replicas in one row with their cascodes in the next, and the VCMX divider is
-four matched rhigh units between dummies; its nine lines to the core leave the right
-edge, each beside a supply track. The drivers are one row of full-custom gates,
-NMOS below and PMOS above, with every line to the network on the top edge in the
-order of the network's switch columns. The node figures come from the merged
-extractions of the blocks' own configurations.
+The comparator's ladder is one row of ten equal rppd units with a dummy at each end,
+its power-down gate at the VREFP end and the two tap capacitors beside the taps, 1.8
+um apart so that their Metal5 bottom plates keep 0.6 um. The latch is drawn in four
+rows mirrored about its axis inside a substrate ring, with each input device split
+in two and placed common-centroid with its partner, and CLK comes up outside the
+ring, away from the taps. In the bias generator the three copies of the bench
+current are interdigitated in one row, the PMOS replicas in one row with their
+cascodes in the next, and the VCMX divider is four matched rhigh units between
+dummies; its nine lines to the core leave the right edge, each beside a supply
+track. The drivers are one row of full-custom gates, NMOS below and PMOS above, with
+every line to the network on the top edge in the order of the network's switch
+columns. The node figures come from the merged extractions of the blocks' own
+configurations.
+
+tests/test_drawn_rules.py holds the five layouts to two rules of the kit's layout
+rules as they are worded there: every part of an N+ or P+ region within 20 um of a
+substrate or NWell tie (LU.b, LU.a), and 0.6 um beside a line wider than 10 um over
+a run of more than 10 um (M1.f to M5.f). The kit's KLayout deck that signoff runs
+passes a whole region once any part of it lies within 20 um of a tie, and it passes
+two Metal5 plates wider than 10 um that face each other at 0.4 um, so it does not
+hold the layouts to these rules.
 
 On the first extraction of the network code 32 sat 0.05 to 0.08% below a gain of
 two and code 0 reached only +0.99% against two, so Cc was widened from 3.9 to

@@ -68,7 +68,7 @@ the network's order.
 | Block | Size (um) | Area (um2) | Extracted wiring (fF) |
 |---|---|---|---|
 | avemdac_amp | 110.1 x 306.9 | 33792 | 1319 |
-| avemdac_capnet | 282.2 x 151.7 | 42796 | 2804 |
+| avemdac_capnet | 282.2 x 152.5 | 43036 | 2816 |
 | avemdac_comparator | 69.0 x 134.7 | 9286 | 380 |
 | avemdac_bias | 83.9 x 138.2 | 11598 | 609 |
 | avemdac_drive | 265.5 x 54.1 | 14348 | 1295 |

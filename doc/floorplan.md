@@ -35,7 +35,7 @@ and the bias generator take the two columns beside the core.
 
 | Block | Size (um) | Place (lower left) | Ports on the edge that faces |
 |---|---|---|---|
-| avemdac_capnet | 282.2 x 151.7, drawn | (9, 125) | XP, XN on the top edge at the axis, to the core; switch gates on the bottom edge, to the drivers; INP, INN, OUTP, OUTN on the side edges |
+| avemdac_capnet | 282.2 x 152.5, drawn | (9, 125) | XP, XN on the top edge at the axis, to the core; switch gates on the bottom edge, to the drivers; INP, INN, OUTP, OUTN on the side edges |
 | avemdac_amp | 110.1 x 306.9, drawn | (95, 290) | XP, XN at the bottom, OUTP, OUTN down each side to the network, bias and cascode-gate nets on the left edge, P1D, P1DB, P2D, P2DB at the bottom outer corners |
 | avemdac_comparator, twice | 69.0 x 134.7, drawn | (5, 445) and (226, 445), the second one mirrored | INP, INN, VREFP and VREFN on the outer edge, CLK, PD, PDB, Q and QB on the bottom edge |
 | avemdac_bias | 83.9 x 138.2, drawn | (5, 290) | VBP, VBPC, VBN, VBNC, CMC and GNP to GPN on the right edge, each beside a VDD or VSS track, to the core; VCMX, IBIAS, PD and PDB on the bottom edge |

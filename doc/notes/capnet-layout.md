@@ -9,6 +9,12 @@ below it and Metal4 spines between the channels. The summing-node switches sit i
 short strip above the Cs and Cf array, where XP and XN leave the top edge on
 TopMetal2 between VSS shields. No clock or control track reaches XP or XN.
 
+The NMOS row lies in a substrate ring: a tie strip along its bottom, one along its
+top below its upper channel and one up each end. The input switches XMninsp and
+XMninfp are single 20 um fingers, and their far ends lie 21.4 um from the bottom
+strip, past the 20 um of rule LU.b; the top strip brings them within 1.35 um of a
+tie. The ring makes the network 0.8 um taller.
+
 The dummy units of both arrays have their plates on VSS. The Cs and Cf dummies carry
 only a 2 um TopMetal1 strap along the ring instead of a full top plate, so the ring's
 TopMetal1 stays about 5 um from the summing node's. The trim array is 7 rows of 9
@@ -50,6 +56,11 @@ which the kit's MIM.e rule accepts.
 
 LVS refused the schematic while it held the wire-estimate capacitors, since ideal
 elements cannot be drawn. They left the subcircuit in the same change as the layout.
+
+With ties along the bottom of the NMOS row only, the far 1.35 um of each 20 um
+input switch lay more than 20 um from a tie (LU.b). The kit's deck passed it, since
+it passes a whole region once any part of it is near a tie; tests/test_drawn_rules.py
+holds every part to the rule. The row now sits in a substrate ring.
 
 The first extraction, with one TopMetal1 sheet over all the trim units as node T, gave
 48 fF of wiring on T, of which 23 fF went to the trim bottom plates and 17 fF to VSS.
