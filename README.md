@@ -48,20 +48,18 @@ down, and then the conversions until the residue is right again.
 ## Results
 
 Every figure below comes from the `signoff run` that .ci/run made of commit
-7ef93d0 in a clean clone, with ../shared beside it and an empty HOME. avemdac_amp,
+fe3c860 in a clean clone, with ../shared beside it and an empty HOME. avemdac_amp,
 avemdac_capnet, avemdac_comparator, avemdac_bias and avemdac_drive ended SIGNOFF
 PASS and avemdac SIGNOFF OPEN, open only on power_down_current at fast_hot, which
-signoff/pending lists. All ten planted faults were caught. .ci/run printed 1819 s
-of wall time and 189.1 CPU minutes on eight cores. The three new blocks' own
-configurations took about 12 CPU minutes together.
-
-The last CI run, of 2d795bd, which changed documents only, ended with the same
-verdicts and the same figures and printed 2287 s of wall time and 237.0 CPU minutes
-on eight cores, with no bench changed since 7ef93d0. That is 487 s over the aim of
-30 minutes and about 87 minutes over the aim of about 150 CPU minutes. Of the run
-time summed over every configuration's bench runs (from the file times of their run
-folders, planted faults left out), psrr took 23%, trim 21%, the stage bench 14%,
-tracking 12%, trim_parts 7%, startup 5% and power_down 4%.
+signoff/pending lists. All ten planted faults were caught, and pytest gave 236
+passed and 1 expected failure. .ci/run printed 2532 s of wall time and 257.8 CPU
+minutes on eight cores, 732 s over the aim of 30 minutes and about 108 minutes over
+the aim of about 150 CPU minutes. The runs of 7ef93d0 and 2d795bd, with the same
+benches, printed 1819 s and 189.1 minutes, and 2287 s and 237.0 minutes; the cause
+of the spread was not looked into. Of the run time of 2d795bd summed over every
+configuration's bench runs (from the file times of their run folders, planted faults
+left out), psrr took 23%, trim 21%, the stage bench 14%, tracking 12%, trim_parts 7%,
+startup 5% and power_down 4%.
 
 Worst is the worst of tt, slow_cold (ss, 1.14 V, -40 C) and fast_hot (ff, 1.26 V,
 105 C), or of the eight mismatch seeds where the row has them. The column after
@@ -72,13 +70,13 @@ other blocks as schematics.
 
 | Row | Limit | tt | Worst | Where | Worst, 3c76293 | Source |
 |---|---|---|---|---|---|---|
-| function_tt | at most 5 mV | 0.2541 | 0.2541 | tt | 0.2508 | extracted core and network |
-| function | at most 5 mV | 0.2541 | 0.2871 | fast_hot | 0.28 | extracted core and network |
-| startup | at most 5 mV | 0.254 | 0.2861 | fast_hot | 0.2791 | extracted core and network |
+| function_tt | at most 5 mV | 0.254 | 0.254 | tt | 0.2508 | extracted core and network |
+| function | at most 5 mV | 0.254 | 0.2857 | fast_hot | 0.28 | extracted core and network |
+| startup | at most 5 mV | 0.254 | 0.2857 | fast_hot | 0.2791 | extracted core and network |
 | power | at most 1.5 mW | 0.6245 | 0.6245 | tt | 0.6257 | extracted core and network |
-| settling | at most 0.5 mV | 0.0424 | 0.0424 | tt | 0.0431 | extracted core and network |
-| gain_error | at least -0.1 and at most 0.1 % | -0.0183 to 0.01444 | -0.03082 | fast_hot sample 1 | 0.03254 | extracted core and network |
-| gain_error_untrimmed (stretch) | printed % | -0.06464 to 0.03684 | 0.01708 | tt sample 1 | 0.01733 | extracted core and network |
+| settling | at most 0.5 mV | 0.0433 | 0.0433 | tt | 0.0431 | extracted core and network |
+| gain_error | at least -0.1 and at most 0.1 % | -0.01642 to 0.01446 | -0.03125 | fast_hot sample 5 | 0.03254 | extracted core and network |
+| gain_error_untrimmed (stretch) | printed % | -0.06152 to 0.02683 | -0.01382 | tt sample 1 | 0.01733 | extracted core and network |
 | dc_gain (switch load left out) | at least 80 dB | 93.53 | 88.55 | fast_hot | 88.55 | extracted core and network |
 | pm_amplify | at least 60 deg | 85.37 | 83.56 | fast_hot | 83.56 | extracted core and network |
 | pm_booster_n | at least 60 deg | 63 | 61.8 | slow_cold | 61.8 | extracted core and network |
@@ -86,34 +84,34 @@ other blocks as schematics.
 | pm_amplify_cm | at least 60 deg | 87.61 | 86.72 | slow_cold | 86.72 | extracted core and network |
 | pm_booster_n_cm | at least 60 deg | 66.23 | 64.53 | slow_cold | 64.56 | extracted core and network |
 | pm_booster_p_cm | at least 60 deg | 76.54 | 74.46 | fast_hot | 74.66 | extracted core and network |
-| psrr (residue 0.1 V) | at least 50 dB | 65.08 | 61.17 | slow_cold | 60.22 | extracted core and network |
-| psrr_mismatch (residue 0.1 V) | at least 50 dB | 56 to 67.73 | 56 | tt sample 8 | 55.88 | extracted core and network |
+| psrr (residue 0.1 V) | at least 50 dB | 64.98 | 61.1 | slow_cold | 60.22 | extracted core and network |
+| psrr_mismatch (residue 0.1 V) | at least 50 dB | 55.32 to 69 | 55.32 | tt sample 8 | 55.88 | extracted core and network |
 | noise | at most 200 uV | 179 | 179 | tt temp=105 | 179 | extracted core and network |
-| model_agreement | at most 1 mV | 0.0278 | 0.0278 | tt | 0.0277 | model against extracted core |
-| model_sndr (stretch) | at least 57 dB | 59.86 | 59.86 | tt | 59.86 | model |
+| model_agreement | at most 1 mV | 0.0279 | 0.0279 | tt | 0.0277 | model against extracted core |
+| model_sndr (stretch) | at least 57 dB | 59.85 | 59.85 | tt | 59.86 | model |
 | logic_bench | at most 0 | 0 | 0 | tt | 0 | Icarus |
 | logic_reset | at most 0 | 0 | 0 | tt | 0 | Icarus |
 | flow_setup | at least 0 ns | 47.71 | 47.71 | slow and fast | 47.71 | OpenROAD flow |
 | flow_hold | at least 0 ns | 0.261 | 0.261 | slow and fast | 0.261 | OpenROAD flow |
 | flow_route | at most 0 | 0 | 0 | slow and fast | 0 | OpenROAD flow |
-| tracking_h3 | at most -70 dBc | -85.03 | -78.93 | slow_cold | -78.95 | extracted network |
-| tracking_tau | at most 2 ns | 0.3986 | 0.5946 | slow_cold | 0.5946 | extracted network |
-| tracking_spread | at most 0.2 ns | 0.05592 | 0.1341 | slow_cold | 0.1341 | extracted network |
-| trim_long | at least -0.1 and at most 0.1 % | 0.013 | 0.02722 | slow_cold | 0.02767 | extracted core and network |
-| trim_short | at least -0.1 and at most 0.1 % | -0.00034 | 0.01717 | slow_cold | 0.01764 | extracted core and network |
-| trim_long_untrimmed (stretch) | printed % | 0.3861 | 0.3861 | tt | 0.3865 | extracted core and network |
-| trim_short_untrimmed (stretch) | printed % | -0.4039 | -0.4039 | tt | -0.4035 | extracted core and network |
+| tracking_h3 | at most -70 dBc | -85.02 | -78.92 | slow_cold | -78.95 | extracted network |
+| tracking_tau | at most 2 ns | 0.3987 | 0.5947 | slow_cold | 0.5946 | extracted network |
+| tracking_spread | at most 0.2 ns | 0.05593 | 0.1341 | slow_cold | 0.1341 | extracted network |
+| trim_long | at least -0.1 and at most 0.1 % | 0.01333 | 0.02785 | slow_cold | 0.02767 | extracted core and network |
+| trim_short | at least -0.1 and at most 0.1 % | -0.00005 | 0.01746 | slow_cold | 0.01764 | extracted core and network |
+| trim_long_untrimmed (stretch) | printed % | 0.3866 | 0.3866 | tt | 0.3865 | extracted core and network |
+| trim_short_untrimmed (stretch) | printed % | -0.4034 | -0.4034 | tt | -0.4035 | extracted core and network |
 | trim_parts_verified | at least 1 | 1 | 1 | tt | 1 | extracted core and network |
 | trim_parts_repeats | at most 0 | 0 | 0 | tt | 0 | extracted core and network |
 | dc_gain_fullscale (switch load left out) | at least 80 dB | 92.61 | 84.02 | fast_hot | 84.02 | extracted core and network |
 | trim_repeats | at most 0 | 0 to 0 | 0 | tt sample 1 | 0 | extracted core and network |
 | trim_verified | at least 1 | 1 to 1 | 1 | tt sample 1 | 1 | extracted core and network |
 | trim_span_code_0 | at least 0.97 % | 1.114 | 1.114 | tt | 1.114 | extracted core and network |
-| trim_span_code_63 | at most -0.97 % | -1.032 | -1.031 | slow_cold | -1.032 | extracted core and network |
-| trim_gain_code_0 | at least 0.97 % | 1.104 | 1.091 | fast_hot | 1.092 | extracted core and network |
-| trim_gain_code_63 | at most -0.97 % | -1.042 | -1.026 | slow_cold | -1.026 | extracted core and network |
-| output_cm_p2 | at least -10 and at most 10 mV | 3.299 | 4.834 | fast_hot | 4.802 | extracted core and network |
-| output_cm_p2_mismatch | at least -10 and at most 10 mV | -1.548 to 6.466 | 6.466 | tt sample 7 | 6.462 | extracted core and network |
+| trim_span_code_63 | at most -0.97 % | -1.031 | -1.031 | tt | -1.032 | extracted core and network |
+| trim_gain_code_0 | at least 0.97 % | 1.103 | 1.091 | fast_hot | 1.092 | extracted core and network |
+| trim_gain_code_63 | at most -0.97 % | -1.041 | -1.026 | slow_cold | -1.026 | extracted core and network |
+| output_cm_p2 | at least -10 and at most 10 mV | 3.298 | 4.83 | fast_hot | 4.802 | extracted core and network |
+| output_cm_p2_mismatch | at least -10 and at most 10 mV | -1.549 to 6.462 | 6.462 | tt sample 7 | 6.462 | extracted core and network |
 | decisions | at most 0 | 0 | 0 | tt | 0 | extracted core and network |
 | drive_selections | at most 0 | 0 | 0 | tt | 0 | extracted network |
 | power_down_current_tt | at most 1 uA | 0.1044 | 0.1044 | tt | 0.1046 | extracted core and network |
@@ -130,16 +128,29 @@ there although the bench passes it. psrr and psrr_mismatch are read at an input 
 scale the margin over 50 dB is much smaller than these figures show; the same holds
 for every supply-rejection figure below.
 
-Against the run of 52f845b, before the power-down mode, two rows moved by more
-than a tenth of their margin. The output common mode at fast_hot moved from -6.0 to
-+4.8 mV, because the new pull-down on the CMFB's control node (XMcmcoff) leaks at
-105 C against the leak of the CMFB's anchor. psrr_mismatch fell from 61.1 to
-56.0 dB at its worst seed. Adding devices changes the order of the mismatch draws,
-so each seed is now a different sample, and the eight seeds range from 56.0 to
-67.7 dB. Supply rejection at slow_cold read 60.2 dB in the run of 3c76293 and
-61.2 dB now, as before the mode; the two runs differ only in the wire estimates
-that left the three newly drawn schematics. Against 3c76293 no row moved by more
-than a tenth of its margin.
+Between the run of 52f845b, before the power-down mode, and that of 7ef93d0, two
+rows moved by more than a tenth of their margin. The output common mode at fast_hot
+moved from -6.0 to +4.8 mV, because the new pull-down on the CMFB's control node
+(XMcmcoff) leaks at 105 C against the leak of the CMFB's anchor. psrr_mismatch fell
+from 61.1 to 56.0 dB at its worst seed. Adding devices changes the order of the
+mismatch draws, so each seed became a different sample, and the eight seeds ranged
+from 56.0 to 67.7 dB in the run of 7ef93d0. Supply rejection at slow_cold read 60.2
+dB in the run of 3c76293 and 61.2 dB in the run of 7ef93d0, as before the mode; the
+two runs differ only in the wire estimates that left the three newly drawn
+schematics. Between 3c76293 and 7ef93d0 no row moved by more than a tenth of its
+margin.
+
+Against 7ef93d0, whose network had substrate ties along the bottom of its NMOS row
+only, one row moved by more than a tenth of its margin: psrr_mismatch fell from 56.0
+to 55.3 dB at its worst seed, seed 8, and the eight seeds range from 55.3 to 69.0 dB
+against 56.0 to 67.7 dB. Magic's extraction of the new network holds the same 350
+devices in another order, so the seeds may draw other samples than before; psrr at
+tt without mismatch moved from 65.08 to 64.98 dB. The ring adds 0.5 fF to each Cs
+bottom plate, 0.3 fF to each Cf bottom plate and 0.23 fF to OUTP, but none to OUTN,
+in the network's extraction. Which of these moved the worst seed was not run apart.
+The comparator's change does not reach these rows, since the stage benches take the
+comparator from its schematic. No other row moved by more than a tenth of its
+margin.
 
 The rows from tracking_h3 down are the project's own. Rows with mismatch seeds
 (gain_error, gain_error_untrimmed, psrr_mismatch, trim_repeats, trim_verified,
@@ -185,7 +196,7 @@ from the code that avemdac_ctrl gives.
 | Figure | Value |
 |---|---|
 | avemdac_amp.area_um2 | 33792 um2 (110.1 um by 306.9 um) |
-| avemdac_amp.wiring_fF | 1319 fF of extracted wiring capacitance |
+| avemdac_amp.wiring_fF | 1336 fF of extracted wiring capacitance |
 | avemdac_capnet.area_um2 | 43036 um2 (282.2 um by 152.5 um) |
 | avemdac_capnet.wiring_fF | 2816 fF of extracted wiring capacitance |
 | Summing nodes XP and XN | 22.0 fF each (the schematic's estimate was 90 fF) |
@@ -329,7 +340,7 @@ here rather than in signoff/pending.
 | At slow_cold the amplify deck reaches its operating point only by source stepping, and needs itl1=1000 for it | stb, design note "Amplify deck without an operating point at slow_cold" |
 | pm_booster_n is 61.8 degrees at slow_cold, 1.8 degrees above its limit | stb |
 | Supply rejection fell from 65.8 to 61.2 dB at slow_cold between the CI runs of 01cc126 and 52f845b, which drew the network and lengthened the CMFB's anchor. Which change costs it was not run apart | psrr |
-| CI took 189 CPU minutes on eight cores in the run of 7ef93d0 and 237 in the run of 2d795bd with the same benches, over the aim of about 150, with three more configurations. psrr's record was halved to 20 residues and the trim bench runs two warm-up conversions instead of four, which together took about 30 CPU minutes off; psrr (23%) and trim (21%) are still the largest shares | .ci/run |
+| CI took 189 CPU minutes on eight cores in the run of 7ef93d0, 237 in the run of 2d795bd and 258 in the run of fe3c860 with the same benches, over the aim of about 150, with three more configurations. psrr's record was halved to 20 residues and the trim bench runs two warm-up conversions instead of four, which together took about 30 CPU minutes off; psrr (23%) and trim (21%) are still the largest shares | .ci/run |
 | The comparators, the bias generator and the drivers are drawn and pass their own configurations, but the stage benches take them from their schematics, which no longer carry wire estimates, because with their extractions several mismatch seeds found no operating point. The planted faults trim_flip_gate_tied and vcmx_divider_not_cut patch schematics and would need to reach the drawn layouts too | design note "Mismatch seeds without an operating point with the drawn blocks extracted" |
 | The trim step is about 0.034% on the drawn network, against the plan's 0.031%, because Cc was widened to keep both ends of the code beyond 1.0% from a gain of two | trim_span |
 | The unboosted gain is 43.1 to 45.6 dB over the three corners, short of the plan's 48 dB target | amp_ac |

@@ -67,7 +67,7 @@ the network's order.
 
 | Block | Size (um) | Area (um2) | Extracted wiring (fF) |
 |---|---|---|---|
-| avemdac_amp | 110.1 x 306.9 | 33792 | 1319 |
+| avemdac_amp | 110.1 x 306.9 | 33792 | 1336 |
 | avemdac_capnet | 282.2 x 152.5 | 43036 | 2816 |
 | avemdac_comparator | 69.0 x 134.7 | 9286 | 380 |
 | avemdac_bias | 83.9 x 138.2 | 11598 | 609 |
@@ -391,18 +391,18 @@ marks a corner that the row does not cover. "extracted core and network" means t
 stage with avemdac_amp and avemdac_capnet extracted and the other blocks as schematics (signoff's
 values.csv calls such a figure schematic, because the other blocks are). The
 figures come from the `signoff run signoff/avemdac.toml` that .ci/run made of
-commit 7ef93d0 in a clean clone (its spec/values.csv).
+commit fe3c860 in a clean clone (its spec/values.csv).
 
 
 | Row | Quantity | Limit | Unit | Source | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|---|---|
-| function_tt | Residue error, eight levels across full scale | at most 5 | mV | extracted core and network | 0.2541 | not run | not run |
-| function | Residue error, eight levels across full scale | at most 5 | mV | extracted core and network | 0.2541 | 0.2447 | 0.2871 |
-| startup | Residue error after a supply ramp from zero, conversions 16 to 20 | at most 5 | mV | extracted core and network | 0.254 | 0.2445 | 0.2861 |
+| function_tt | Residue error, eight levels across full scale | at most 5 | mV | extracted core and network | 0.254 | not run | not run |
+| function | Residue error, eight levels across full scale | at most 5 | mV | extracted core and network | 0.254 | 0.2469 | 0.2857 |
+| startup | Residue error after a supply ramp from zero, conversions 16 to 20 | at most 5 | mV | extracted core and network | 0.254 | 0.2464 | 0.2857 |
 | power | Supply power at 10 MS/s | at most 1.5 | mW | extracted core and network | 0.6245 | not run | not run |
-| settling | Settling error after a full-scale step, against a tenfold amplify phase | at most 0.5 | mV | extracted core and network | 0.0424 | 0.0415 | 0.0422 |
-| gain_error | Interstage gain error after trim, code set at tt and held (8 seeds) | -0.1 to 0.1 | % | extracted core and network | -0.0183 to 0.01444 | -0.00247 to 0.03048 | -0.03082 to 0.00045 |
-| gain_error_untrimmed | Interstage gain error before trim (8 seeds) | printed | % | extracted core and network | -0.06464 to 0.03684 | not run | not run |
+| settling | Settling error after a full-scale step, against a tenfold amplify phase | at most 0.5 | mV | extracted core and network | 0.0433 | 0.0415 | 0.0424 |
+| gain_error | Interstage gain error after trim, code set at tt and held (8 seeds) | -0.1 to 0.1 | % | extracted core and network | -0.01642 to 0.01446 | 0.00127 to 0.02963 | -0.03125 to 0.00363 |
+| gain_error_untrimmed | Interstage gain error before trim (8 seeds) | printed | % | extracted core and network | -0.06152 to 0.02683 | not run | not run |
 | dc_gain | OTA DC gain, booster loops closed, switch load left out (below) | at least 80 | dB | extracted core and network | 93.53 | 96.91 | 88.55 |
 | pm_amplify | Phase margin, differential loop in the amplify configuration | at least 60 | deg | extracted core and network | 85.37 | 88.14 | 83.56 |
 | pm_booster_n | Phase margin, NMOS-cascode booster loop | at least 60 | deg | extracted core and network | 63 | 61.8 | 63.84 |
@@ -410,38 +410,38 @@ commit 7ef93d0 in a clean clone (its spec/values.csv).
 | pm_amplify_cm | Phase margin, common-mode loop in the amplify configuration | at least 60 | deg | extracted core and network | 87.61 | 86.72 | 89.03 |
 | pm_booster_n_cm | Phase margin, common-mode loop of the NMOS-cascode booster | at least 60 | deg | extracted core and network | 66.23 | 64.53 | 69.99 |
 | pm_booster_p_cm | Phase margin, common-mode loop of the PMOS-cascode booster | at least 60 | deg | extracted core and network | 76.54 | 77.94 | 74.46 |
-| psrr | Residue disturbance from a 20 mVpp 1 MHz supply tone, below the tone, input 0.25 V (below) | at least 50 | dB | extracted core and network | 65.08 | 61.17 | 69.16 |
-| psrr_mismatch | Supply rejection under mismatch (8 seeds), input 0.25 V (below) | at least 50 | dB | extracted core and network | 56 to 67.73 | not run | not run |
+| psrr | Residue disturbance from a 20 mVpp 1 MHz supply tone, below the tone, input 0.25 V (below) | at least 50 | dB | extracted core and network | 64.98 | 61.1 | 69.25 |
+| psrr_mismatch | Supply rejection under mismatch (8 seeds), input 0.25 V (below) | at least 50 | dB | extracted core and network | 55.32 to 69 | not run | not run |
 | noise | Input-referred noise at 105 C, sampling and amplify, .noise estimate | at most 200 | uV | extracted core and network | 179 (105 C) | not run | not run |
-| model_agreement | Model residue against the transistors over 64 levels | at most 1 | mV | model and extracted core and network | 0.0278 | not run | not run |
-| model_sndr | Model SNDR as the first stage of an ideal pipeline, 1 MHz (stretch) | at least 57 | dB | model | 59.86 | not run | not run |
+| model_agreement | Model residue against the transistors over 64 levels | at most 1 | mV | model and extracted core and network | 0.0279 | not run | not run |
+| model_sndr | Model SNDR as the first stage of an ideal pipeline, 1 MHz (stretch) | at least 57 | dB | model | 59.85 | not run | not run |
 | logic_bench | Failed checks of the self-checking bench around the model | at most 0 |  | logic (Icarus) | 0 | not run | not run |
 | logic_reset | Unknown outputs after reset | at most 0 |  | logic (Icarus) | 0 | not run | not run |
 | flow_setup | Worst setup slack, slow and fast corners, 5% derate | at least 0 | ns | OpenROAD flow | 47.71 (slow and fast) | not run | not run |
 | flow_hold | Worst hold slack, slow and fast corners, 5% derate | at least 0 | ns | OpenROAD flow | 0.261 (slow and fast) | not run | not run |
 | flow_route | Routing violations after detailed routing | at most 0 |  | OpenROAD flow | 0 (slow and fast) | not run | not run |
-| tracking_h3 | Third harmonic of the held charge, full-scale sine, referred to 1 MHz | at most -70 | dBc | extracted network | -85.03 | -78.93 | -90.29 |
-| tracking_tau | Largest tracking time constant over 0.35 to 0.75 V | at most 2 | ns | extracted network | 0.3986 | 0.5946 | 0.3359 |
-| tracking_spread | Spread of the tracking time constant over 0.35 to 0.75 V | at most 0.2 | ns | extracted network | 0.05592 | 0.1341 | 0.0225 |
+| tracking_h3 | Third harmonic of the held charge, full-scale sine, referred to 1 MHz | at most -70 | dBc | extracted network | -85.02 | -78.92 | -90.27 |
+| tracking_tau | Largest tracking time constant over 0.35 to 0.75 V | at most 2 | ns | extracted network | 0.3987 | 0.5947 | 0.336 |
+| tracking_spread | Spread of the tracking time constant over 0.35 to 0.75 V | at most 0.2 | ns | extracted network | 0.05593 | 0.1341 | 0.0225 |
 | dc_gain_fullscale | OTA DC gain with each output 0.2 V from VCM, worse sign, switch load left out (below) | at least 80 | dB | extracted core and network | 92.61 | 96.29 | 84.02 |
 | trim_repeats | Trim runs that needed the 1 Tohm shunt to find an operating point (8 seeds) | at most 0 |  | extracted core and network | 0 to 0 | 0 to 0 | 0 to 0 |
 | trim_verified | The tester's verifying conversion passed, every seed trimmed at 27 C typical | at least 1 |  | extracted core and network | 1 to 1 | 1 to 1 | 1 to 1 |
-| trim_span_code_0 | Stage gain at code 0 against code 32, read at the corner | at least 0.97 | % | extracted core and network | 1.114 | 1.115 | 1.116 |
-| trim_span_code_63 | Stage gain at code 63 against code 32, read at the corner | at most -0.97 | % | extracted core and network | -1.032 | -1.031 | -1.035 |
-| trim_gain_code_0 | Stage gain at code 0 against a gain of two, read at the corner | at least 0.97 | % | extracted core and network | 1.104 | 1.12 | 1.091 |
-| trim_gain_code_63 | Stage gain at code 63 against a gain of two, read at the corner | at most -0.97 | % | extracted core and network | -1.042 | -1.026 | -1.059 |
-| trim_long | Gain error after trim of a copy with 4 fF added across Cs, code set at 27 C typical | -0.1 to 0.1 | % | extracted core and network | 0.013 | 0.02722 | -0.00236 |
-| trim_short | Gain error after trim of a copy with 4 fF added across Cf, code set at 27 C typical | -0.1 to 0.1 | % | extracted core and network | -0.00034 | 0.01717 | -0.01698 |
-| trim_long_untrimmed | Gain error of the long copy before trim, printed (stretch) | printed | % | extracted core and network | 0.3861 | not run | not run |
-| trim_short_untrimmed | Gain error of the short copy before trim, printed (stretch) | printed | % | extracted core and network | -0.4039 | not run | not run |
+| trim_span_code_0 | Stage gain at code 0 against code 32, read at the corner | at least 0.97 | % | extracted core and network | 1.114 | 1.115 | 1.115 |
+| trim_span_code_63 | Stage gain at code 63 against code 32, read at the corner | at most -0.97 | % | extracted core and network | -1.031 | -1.031 | -1.035 |
+| trim_gain_code_0 | Stage gain at code 0 against a gain of two, read at the corner | at least 0.97 | % | extracted core and network | 1.103 | 1.12 | 1.091 |
+| trim_gain_code_63 | Stage gain at code 63 against a gain of two, read at the corner | at most -0.97 | % | extracted core and network | -1.041 | -1.026 | -1.058 |
+| trim_long | Gain error after trim of a copy with 4 fF added across Cs, code set at 27 C typical | -0.1 to 0.1 | % | extracted core and network | 0.01333 | 0.02785 | -0.00136 |
+| trim_short | Gain error after trim of a copy with 4 fF added across Cf, code set at 27 C typical | -0.1 to 0.1 | % | extracted core and network | -0.00005 | 0.01746 | -0.01667 |
+| trim_long_untrimmed | Gain error of the long copy before trim, printed (stretch) | printed | % | extracted core and network | 0.3866 | not run | not run |
+| trim_short_untrimmed | Gain error of the short copy before trim, printed (stretch) | printed | % | extracted core and network | -0.4034 | not run | not run |
 | trim_parts_verified | The verifying conversion passed for both copies | at least 1 |  | extracted core and network | 1 | 1 | 1 |
 | trim_parts_repeats | Runs of the two copies repeated with a 1 Tohm shunt because no operating point was found | at most 0 |  | extracted core and network | 0 | 0 | 0 |
-| output_cm_p2 | Output common mode at the end of P2 against VCM, the worst of the eight levels | -10 to 10 | mV | extracted core and network | 3.299 | -1.824 | 4.834 |
-| output_cm_p2_mismatch | Output common mode at the end of P2 against VCM under mismatch (8 seeds) | -10 to 10 | mV | extracted core and network | -1.548 to 6.466 | not run | not run |
+| output_cm_p2 | Output common mode at the end of P2 against VCM, the worst of the eight levels | -10 to 10 | mV | extracted core and network | 3.298 | -1.823 | 4.83 |
+| output_cm_p2_mismatch | Output common mode at the end of P2 against VCM under mismatch (8 seeds) | -10 to 10 | mV | extracted core and network | -1.549 to 6.462 | not run | not run |
 | decisions | Comparator decisions that differ from the ideal one | at most 0 |  | extracted core and network | 0 | 0 | 0 |
 | drive_selections | Decision pairs (DH, DL) whose DAC selection differs from the logic's code, the bubble included | at most 0 |  | extracted network | 0 | 0 | 0 |
 | power_down_current_tt | Current in power-down summed over VDD, VREFP, VREFN, VCM and IBIAS, typical | at most 1 | uA | extracted core and network | 0.1044 | not run | not run |
-| power_down_current | Current in power-down summed over VDD, VREFP, VREFN, VCM and IBIAS (pending at fast_hot) | at most 1 | uA | extracted core and network | 0.1044 | 0.06787 | 1.818 |
+| power_down_current | Current in power-down summed over VDD, VREFP, VREFN, VCM and IBIAS (pending at fast_hot) | at most 1 | uA | extracted core and network | 0.1044 | 0.06788 | 1.818 |
 | wake_up | Conversions after PD falls before the residue error stays within 5 mV | at most 20 |  | extracted core and network | 3 | 3 | 2 |
 
 The dc_gain rows are read with the AC source in series at the outputs, so they leave
