@@ -13,10 +13,11 @@ import pathlib
 import klayout.db as db
 import pytest
 
+from layout.kit import ACTIV, METAL1, METAL2, METAL3, METAL4, METAL5, NWELL, PSD
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 BLOCKS = ["avemdac_amp", "avemdac_capnet", "avemdac_comparator", "avemdac_bias", "avemdac_drive"]
-ACTIV, PSD, NWELL = (1, 0), (14, 0), (31, 0)
-METALS = {"M1": (8, 0), "M2": (10, 0), "M3": (30, 0), "M4": (50, 0), "M5": (67, 0)}
+METALS = {"M1": METAL1, "M2": METAL2, "M3": METAL3, "M4": METAL4, "M5": METAL5}
 
 TIE_REACH = 20.0   # um, LU.a and LU.b
 WIDE = 10.0        # um, a line wider than this ...
@@ -46,7 +47,7 @@ def out_of_reach(layout, active, ties):
     radius = um(layout, TIE_REACH)
     circle = db.Polygon([db.Point(int(radius * math.cos(2 * math.pi * k / 64)),
                                   int(radius * math.sin(2 * math.pi * k / 64))) for k in range(64)])
-    reach = ties.minkowski_sum(circle).merged() if not ties.is_empty() else db.Region()
+    reach = ties.minkowski_sum(circle).merged()
     return [p.bbox().to_dtype(layout.dbu) for p in (active - reach).merged().each()]
 
 
