@@ -56,10 +56,10 @@ passed and 1 expected failure. .ci/run printed 2532 s of wall time and 257.8 CPU
 minutes on eight cores, 732 s over the aim of 30 minutes and about 108 minutes over
 the aim of about 150 CPU minutes. The runs of 7ef93d0 and 2d795bd, with the same
 benches, printed 1819 s and 189.1 minutes, and 2287 s and 237.0 minutes; the cause
-of the spread was not looked into. Of the run time of 2d795bd summed over every
+of the spread was not looked into. Of the run time of fe3c860 summed over every
 configuration's bench runs (from the file times of their run folders, planted faults
-left out), psrr took 23%, trim 21%, the stage bench 14%, tracking 12%, trim_parts 7%,
-startup 5% and power_down 4%.
+left out), psrr took 22%, trim 20%, the stage bench 16%, tracking 13%, trim_parts 8%,
+startup 6%, power_down 5% and settling 4%.
 
 Worst is the worst of tt, slow_cold (ss, 1.14 V, -40 C) and fast_hot (ff, 1.26 V,
 105 C), or of the eight mismatch seeds where the row has them. The column after
@@ -340,7 +340,7 @@ here rather than in signoff/pending.
 | At slow_cold the amplify deck reaches its operating point only by source stepping, and needs itl1=1000 for it | stb, design note "Amplify deck without an operating point at slow_cold" |
 | pm_booster_n is 61.8 degrees at slow_cold, 1.8 degrees above its limit | stb |
 | Supply rejection fell from 65.8 to 61.2 dB at slow_cold between the CI runs of 01cc126 and 52f845b, which drew the network and lengthened the CMFB's anchor. Which change costs it was not run apart | psrr |
-| CI took 189 CPU minutes on eight cores in the run of 7ef93d0, 237 in the run of 2d795bd and 258 in the run of fe3c860 with the same benches, over the aim of about 150, with three more configurations. psrr's record was halved to 20 residues and the trim bench runs two warm-up conversions instead of four, which together took about 30 CPU minutes off; psrr (23%) and trim (21%) are still the largest shares | .ci/run |
+| CI took 189 CPU minutes on eight cores in the run of 7ef93d0, 237 in the run of 2d795bd and 258 in the run of fe3c860 with the same benches, over the aim of about 150, with three more configurations. psrr's record was halved to 20 residues and the trim bench runs two warm-up conversions instead of four, which together took about 30 CPU minutes off; psrr (22%) and trim (20%) are still the largest shares | .ci/run |
 | The comparators, the bias generator and the drivers are drawn and pass their own configurations, but the stage benches take them from their schematics, which no longer carry wire estimates, because with their extractions several mismatch seeds found no operating point. The planted faults trim_flip_gate_tied and vcmx_divider_not_cut patch schematics and would need to reach the drawn layouts too | design note "Mismatch seeds without an operating point with the drawn blocks extracted" |
 | The trim step is about 0.034% on the drawn network, against the plan's 0.031%, because Cc was widened to keep both ends of the code beyond 1.0% from a gain of two | trim_span |
 | The unboosted gain is 43.1 to 45.6 dB over the three corners, short of the plan's 48 dB target | amp_ac |
