@@ -59,7 +59,9 @@ benches, printed 1819 s and 189.1 minutes, and 2287 s and 237.0 minutes; the cau
 of the spread was not looked into. Of the run time of fe3c860 summed over every
 configuration's bench runs (from the file times of their run folders, planted faults
 left out), psrr took 22%, trim 20%, the stage bench 16%, tracking 13%, trim_parts 8%,
-startup 6%, power_down 5% and settling 4%.
+startup 6%, power_down 5% and settling 4%. The last CI run, of 8c3c8eb, which
+changed a test's imports and documents only, gave the same verdicts and every figure
+of the tables below to the printed digit, in 2322 s and 242.5 CPU minutes.
 
 Worst is the worst of tt, slow_cold (ss, 1.14 V, -40 C) and fast_hot (ff, 1.26 V,
 105 C), or of the eight mismatch seeds where the row has them. The column after
